@@ -1,0 +1,1 @@
+"""colqdac: code generation and measurements for the resistive charge DAC."""

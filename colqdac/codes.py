@@ -1,0 +1,274 @@
+"""Code generation for the resistive charge DAC.
+
+Each sample connects G = n * G_u to one reference for one period T_S, so BB moves from V[k-1]
+along an exponential toward the Thevenin voltage of the array and the load. The conductance
+that lands exactly on V[k] is
+
+    G = -ln(1 - Q / (C_BB * dV)) * C_BB * F_S,   Q = C_BB * (V[k] - V[k-1]),   dV = V_th(G) - V[k-1]
+
+("Charge-Based CMOS Digital RF Transmitters", section 4.2.2, equation 4.12, with the load's
+Thevenin voltage and the array's own capacitance added). Because V_th depends on G, the
+equation is solved by bisection. The generator runs open loop: it tracks its own prediction of
+V[k] from the rounded code, never the target.
+"""
+
+import argparse
+import dataclasses
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+BITS = 8
+FULL_SCALE = 2**BITS - 1
+PARAMS = Path(__file__).with_name("block_params.toml")
+
+
+class CodeError(ValueError):
+    """Input that the generator refuses."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    fs: float = 64e6
+    vrefh: float = 0.95
+    vrefl: float = 0.25
+    vcm: float = 0.6
+    g_unit: float = 9e-6
+    c_bb: float = 50e-12  # at code 64, all parasitics included
+    g_load_ratio: float = 200e-6 / 9e-6  # G_load / G_u
+    c_a_ratio: float = 0.0  # C_a / C_BB(64), switch-end capacitance of one off unit
+
+    def __post_init__(self):
+        for name in ("fs", "g_unit", "c_bb"):
+            if not math.isfinite(getattr(self, name)) or getattr(self, name) <= 0:
+                raise CodeError(f"{name} must be a positive number, not {getattr(self, name)!r}")
+        for name in ("g_load_ratio", "c_a_ratio"):
+            if not math.isfinite(getattr(self, name)) or getattr(self, name) < 0:
+                raise CodeError(f"{name} must be zero or positive, not {getattr(self, name)!r}")
+        if not self.vrefl < self.vcm < self.vrefh:
+            raise CodeError("the references must bracket VCM")
+
+    @property
+    def ts(self):
+        return 1 / self.fs
+
+    @property
+    def g_load(self):
+        return self.g_load_ratio * self.g_unit
+
+    @property
+    def c_a(self):
+        return self.c_a_ratio * self.c_bb
+
+    def capacitance(self, code):
+        """C_BB at a code: every off unit hangs its switch-end capacitance on BB."""
+        return self.c_bb + (64 - code) * self.c_a
+
+    def reference(self, sign):
+        return self.vrefh if sign else self.vrefl
+
+
+def load_design(path=PARAMS, **changes):
+    """The design with C_a and G_load/G_u from the block simulation recorded in block_params.toml."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        values = {"g_load_ratio": float(table["g_load_ratio"]), "c_a_ratio": float(table["c_a_ratio"])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CodeError(f"{path}: no usable block parameters ({error})") from None
+    return Design(**(values | changes))
+
+
+def turn_off_step(design, v_bb, previous, code):
+    """BB step at the start of a sample from units that were on and are now off.
+
+    Each such unit's switch end sat at its reference and now shares C_a*(V_ref - V_BB) with BB
+    through its rppd, within about R_u*C_a.
+    """
+    old_code, old_sign = previous
+    leaving = old_code & ~code & FULL_SCALE
+    return leaving * design.c_a * (design.reference(old_sign) - v_bb) / design.capacitance(code)
+
+
+def segment(design, v_start, code, sign, fraction=1.0):
+    """BB after `fraction` of a sample with `code` units on `sign`'s reference (code may be fractional)."""
+    g_array = code * design.g_unit
+    g_total = g_array + design.g_load
+    if not g_total:
+        return v_start
+    v_th = (g_array * design.reference(sign) + design.g_load * design.vcm) / g_total
+    return v_th + (v_start - v_th) * math.exp(-g_total * fraction * design.ts / design.capacitance(code))
+
+
+def formula(design, charge, dv, capacitance):
+    """Equation 4.12: the conductance that moves `charge` onto `capacitance` in one sample, toward a node dv away."""
+    ratio = charge / (capacitance * dv)
+    if not ratio < 1:
+        return math.inf
+    return -math.log(1 - ratio) * capacitance * design.fs
+
+
+def conductance(design, v_start, v_target, sign, code_guess=64.0):
+    """The array's part of G (G - G_load) that takes BB from v_start to v_target in one sample.
+
+    The bisection works on equation 4.12 multiplied out, C*dV(G)*(1 - exp(-G*T_S/C)) = Q, which
+    has no 0/0 where V_th(G) meets v_start. Infinite where no conductance reaches the target.
+    """
+    capacitance = design.capacitance(code_guess)
+    charge = capacitance * (v_target - v_start)
+    direction = 1 if sign else -1
+
+    def residual(g_array):
+        g_total = g_array + design.g_load
+        pull = g_array * design.reference(sign) + design.g_load * design.vcm - g_total * v_start  # G * dV
+        share = -math.expm1(-g_total * design.ts / capacitance) / g_total if g_total else design.ts / capacitance
+        return direction * (capacitance * pull * share - charge)
+
+    low, high = 0.0, 4 * FULL_SCALE * design.g_unit
+    if residual(high) < 0:
+        return math.inf
+    if residual(low) >= 0:
+        return 0.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if residual(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def next_code(design, v_bb, v_target, previous):
+    """(code, sign, V at the end of the sample) for one sample, rounded, clipped and predicted."""
+    code = previous[0]
+    for _ in range(4):
+        v_start = v_bb + turn_off_step(design, v_bb, previous, code)
+        sign = int(v_target > segment(design, v_start, 0, 0))
+        units = min(FULL_SCALE, conductance(design, v_start, v_target, sign, code) / design.g_unit)
+        new = int(max(0, round(units)))
+        if new == code:
+            break
+        code = new
+    v_start = v_bb + turn_off_step(design, v_bb, previous, code)
+    sign = sign if code else 0
+    return code, sign, segment(design, v_start, code, sign)
+
+
+def generate(design, targets, v_start):
+    """Codes and the predicted BB for a list of targets, open loop from v_start."""
+    for value in [v_start, *targets]:
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise CodeError(f"target {value!r} is not a finite voltage")
+        if not design.vrefl <= value <= design.vrefh:
+            raise CodeError(f"target {value} V lies outside the references")
+    codes, signs, predicted = [], [], []
+    v_bb, previous = float(v_start), (0, 0)
+    for target in targets:
+        code, sign, v_bb = next_code(design, v_bb, float(target), previous)
+        previous = (code, sign)
+        codes.append(code)
+        signs.append(sign)
+        predicted.append(v_bb)
+    return np.array(codes), np.array(signs), np.array(predicted)
+
+
+def waveform(design, codes, signs, v_start, oversample=64):
+    """BB between the samples as the generator predicts it, `oversample` points per sample."""
+    values, v_bb, previous = [], float(v_start), (0, 0)
+    fractions = np.arange(oversample) / oversample
+    for code, sign in zip(codes, signs):
+        code, sign = int(code), int(sign)
+        v_bb += turn_off_step(design, v_bb, previous, code)
+        values.extend(segment(design, v_bb, code, sign, fraction) for fraction in fractions)
+        v_bb = segment(design, v_bb, code, sign)
+        previous = (code, sign)
+    return np.array(values)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tone:
+    """The tone bench's schedule: reset, a ramp from VREFL to VCM, warm-up, then the record."""
+
+    cycles: int = 7
+    record: int = 256
+    warmup: int = 32
+    ramp: int = 16
+    reset: int = 3
+    amplitude: float = 0.3
+
+    @property
+    def frequency_bin(self):
+        return self.cycles
+
+    def targets(self, design, start):
+        ramp = start + (design.vcm - start) * np.arange(1, self.ramp + 1) / self.ramp
+        k = np.arange(self.warmup + self.record)
+        tone = design.vcm + self.amplitude * np.sin(2 * np.pi * self.cycles * k / self.record)
+        return np.concatenate([ramp, tone])
+
+    @property
+    def record_start(self):
+        """Index of the first recorded sample, counting the reset samples."""
+        return self.reset + self.ramp + self.warmup
+
+
+def tone_codes(design, tone=Tone(), idle=False):
+    """Codes, signs and reset flags for every sample of the tone bench, reset samples included.
+
+    From idle, BB starts where code 0 leaves it, at VCM, and the reset samples stay at code 0
+    without a reset.
+    """
+    start = design.vcm if idle else design.vrefl
+    codes, signs, predicted = generate(design, tone.targets(design, start), start)
+    zeros = np.zeros(tone.reset, dtype=int)
+    resets = np.full(tone.reset, 0 if idle else 1, dtype=int)
+    return (np.concatenate([zeros, codes]), np.concatenate([zeros, signs]),
+            np.concatenate([resets, np.zeros(len(codes), dtype=int)]), predicted)
+
+
+def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=None, name="tone"):
+    """Bench sources for the code pins: each pin changes at the falling clock edge before its sample.
+
+    Sample k is retimed by the rising clock edge at first_edge + k * period.
+    """
+    if not len(codes) == len(signs) == len(resets):
+        raise CodeError("codes, signs and resets differ in length")
+    if any(not 0 <= int(code) <= FULL_SCALE for code in codes) or any(int(s) not in (0, 1) for s in (*signs, *resets)):
+        raise CodeError("a code or flag is out of range")
+    first_edge = period if first_edge is None else first_edge
+    pins = {f"d{bit}": [(int(code) >> bit) & 1 for code in codes] for bit in range(BITS)}
+    pins |= {"sgn": [int(s) for s in signs], "rsti": [int(r) for r in resets]}
+    lines = [f"* {name} code pins, generated by python3 -m colqdac.codes; do not edit"]
+    for pin, levels in pins.items():
+        points, level = ["0 0"], 0
+        for k, bit in enumerate(levels):
+            if bit != level:
+                change = first_edge + k * period - period / 2
+                points.append(f"{change:.6e} {{vdd*{level}}} {change + edge:.6e} {{vdd*{bit}}}")
+                level = bit
+        lines.append(f"v{pin}_{name} {pin}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{pin}_{name} {pin}_src {pin.upper()} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m colqdac.codes", description="Write the tone bench's code sources.")
+    parser.add_argument("--params", default=str(PARAMS), help="block parameters (C_a and G_load/G_u)")
+    parser.add_argument("--out", required=True, help="SPICE include to write")
+    parser.add_argument("--idle", action="store_true", help="start from the settled idle state at code 0, without reset")
+    args = parser.parse_args(argv)
+    try:
+        design = load_design(args.params)
+        codes, signs, resets, _ = tone_codes(design, idle=args.idle)
+        text = pwl_include(codes, signs, resets)
+    except CodeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}: {len(codes)} samples, peak code {codes.max()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut on transistors, with its cause and the fix.
+All runs named here are schematic simulations.
+
+Driver from standard-cell flops was too slow to simulate
+--------------------------------------------------------
+
+The first ``qdac_driver`` used eleven ``sg13g2_dfrbp_1`` flops and standard-cell gates, about 520
+MOSFETs. A 100 ns slice of the driver alone took 16 to 42 s, and a whole tone run did not reach
+1.1 us in 11 minutes. Every PSP instance is evaluated at every Newton iteration, so the transient's
+cost grows with the device count. The driver was rewritten with ten-transistor C2MOS flops and its
+own NOR3/NAND3 break-before-make stages, about 250 MOSFETs, and the tone run at tt now takes about
+10 minutes of CPU.
+
+Thirteen-segment threshold string stalled the transient
+-------------------------------------------------------
+
+``thr_tap`` was first a string of thirteen rppd segments. The tone transient stopped with
+"timestep too small" at an inner node of the string, and each rppd instance added its own internal
+nodes to every Newton iteration (the string cost about 50% more time per step). The string is now two
+rppd of equal width whose lengths set the ratio, which tracks across corners to 0.0004%.
+
+Mid-supply keepers on the off trim steps could not meet their own limits
+-------------------------------------------------------------------------
+
+To keep an off step's bottom plate from leaking to 0 V during a long idle, keepers to mid-supply were
+tried. The 16 pF step's switch leaks 40 nA at ff_hot, so a keeper ten times stronger behaves like a
+resistor that adds more than 1 uS to BB. ``cbb_bank`` instead ties an off step's bottom plate to BB
+through a PMOS that is off while the step is on. The plate then follows BB and stays between the
+references, and the off step loads BB only with its switch's drain capacitance.
+
+Comparator decisions on 1 mV came out wrong with the default integration
+------------------------------------------------------------------------
+
+With ngspice's default trapezoidal integration and reltol, the StrongARM returned the wrong sign for
+constant inputs of +1 mV and -1 mV, and one result held over several strobes. With gear at reltol
+1e-4 it resolves +-0.3 mV correctly. The ``cal`` bench therefore integrates with gear at reltol 1e-4.
+The output latch was also moved behind two equal inverters, so that both latch nodes see the same load
+whatever the stored state.
+
+Digital nodes of the co-simulation shared names with analog pins
+----------------------------------------------------------------
+
+The first ``cal`` bench named the sequencer's digital nodes clk, cmp and t0 to t4, the same names (in
+SPICE, which ignores case) as the analog pins CLK, CMP and T0 to T4. The bridges then drove their own
+inputs, and the sequencer never started. Every digital node now has a name of its own.
+
+TAP at the planned ratio sat on the target point
+------------------------------------------------
+
+With the planned ratio 0.5386, a cal trial at tt put TAP within 0.1 mV of BB at the strobe for the
+target time constant, so the search returned a trim between one step low and on target, where the
+plan asks for half a step either way. The trial gave 4.5 mV of BB per trim step, and the ratio was
+moved to 0.5354, which puts TAP half a step below the target point.

@@ -1,0 +1,20 @@
+* thr_tap: calibration threshold divider with kickback decap
+
+.subckt thr_tap VREFH VREFL TAP VSS alpha=0.5354
+
+* Tap ratio alpha = (V(TAP) - VREFL)/(VREFH - VREFL), set by the default
+* above. A cal trial at tt, started from the real reset level, put BB at the
+* strobe at 0.6274 V for the target time constant and 4.5 mV lower per trim
+* * step; TAP sits half a step below, at 0.6251 V.
+* Two rppd of equal width share 858 um between them, 111 kOhm in all. Their
+* equal end resistances shift the ratio by under 0.01% and track across
+* corners. We keep to two devices because every rppd is an OSDI
+* instance that the tone transient evaluates at each step.
+.param ltotal=858u
+xup VREFH TAP VSS rppd w=2u l={ltotal*(1 - alpha)}
+xlo TAP VREFL VSS rppd w=2u l={ltotal*alpha}
+
+* 18 pF holds a 3 fC comparator kick under 0.2 mV down to cap_bcs
+xdecap TAP VSS cap_cmim w=25.77u l=25.77u m=18
+
+.ends thr_tap
