@@ -25,7 +25,9 @@ abin [ci6_pin si_pin CMP rstn_pin CLK] [dci6 dsi dcmp drstn dclk] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 adut [dzero dci6 dzero dzero dzero dzero dzero dzero dsi dcmp drstn dclk]
 + [dspare dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dt4 dt3 dt2 dt1 dt0 dbbrst dcmpen ddone] null seq
-.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=10p
+* The outputs change 300 ps after the clock edge, a standard-cell flop's clock
+* to output, which keeps the driver's flops clear of a hold race.
+.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=300p
 azero dzero low_level
 .model low_level d_pulldown
 about [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dbbrst dcmpen dt4 dt3 dt2 dt1 dt0 ddone]

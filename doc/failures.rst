@@ -54,3 +54,28 @@ With the planned ratio 0.5386, a cal trial at tt put TAP within 0.1 mV of BB at 
 target time constant, so the search returned a trim between one step low and on target, where the
 plan asks for half a step either way. The trial gave 4.5 mV of BB per trim step, and the ratio was
 moved to 0.5354, which puts TAP half a step below the target point.
+
+Comparator output latch left half way at the operating point
+------------------------------------------------------------
+
+After the output latch was buffered, the operating point of the tone bench could leave the latch's
+two NOR gates half way. The transient then stopped at 8 ns on "timestep too small". The benches now
+give ngspice a ``.nodeset`` for the latch (CMP low), which is a starting guess and not a constraint.
+
+Operating point of the cal bench did not converge at ss_cold
+------------------------------------------------------------
+
+The slave and master nodes of the C2MOS flops float while their clocked inverter is off, so at DC
+they have no path but gmin. At ss_cold, with the co-simulated sequencer, gmin and source stepping both
+failed. A shunt of 1 TOhm on every node (``rshunt``) gives those nodes a DC path and leaves the
+circuit's figures alone (1 pS against the 1.3 mS at BB).
+
+Strobe lost to a hold race between the sequencer and the driver
+-----------------------------------------------------------------
+
+In the cal bench the sequencer's outputs first changed 10 ps after the clock edge. The driver's flops
+close their master stage two inverter delays after the edge, up to about 150 ps at ss_cold, so a
+one-sample strobe was captured as its following 0 and never reached the comparator. The search then
+cleared every bit and returned trim 0, an R*C error of -7.5% at ss_cold. The sequencer's outputs now
+change 300 ps after the edge, a standard-cell flop's clock to output, and the same run returns trim 3
+with -0.28%. The logic's own flow must keep that clock to output above the driver's hold time.
