@@ -67,8 +67,10 @@ Operating point of the cal bench did not converge at ss_cold
 
 The slave and master nodes of the C2MOS flops float while their clocked inverter is off, so at DC
 they have no path but gmin. At ss_cold, with the co-simulated sequencer, gmin and source stepping both
-failed. A shunt of 1 TOhm on every node (``rshunt``) gives those nodes a DC path and leaves the
-circuit's figures alone (1 pS against the 1.3 mS at BB).
+failed. A shunt on every node (``rshunt``) gives those nodes a DC path. At 1 TOhm two of the five
+mismatch samples of the tone still failed their operating point; at 1 GOhm every operating point of
+the benches converges without stepping, and the shunt leaves the figures alone (1 nS against the
+1.3 mS at BB, a 2 us time constant on a 2 fF flop node that holds for 8 ns).
 
 Strobe lost to a hold race between the sequencer and the driver
 -----------------------------------------------------------------
