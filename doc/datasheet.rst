@@ -78,12 +78,104 @@ Blocks
 Results
 -------
 
-RESULTS
+The figures below come from one ``signoff run signoff/colqdac.toml`` of the whole configuration
+(``make check``), on the schematic. Worst means the worst over the corners tt, ss_cold and ff_hot, or
+over the five mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Mismatch, worst of 5
+   * - fundamental (Vpp)
+     - 0.57 to 0.63
+     - 0.602
+     - 0.601
+     - 0.600
+     - 0.602
+   * - image at F_S - f0 (dBc)
+     - -55
+     - -60.0
+     - -60.0
+     - -60.2
+     - -60.0
+   * - HD3 (dBc)
+     - -45
+     - -55.1
+     - -58.0
+     - -58.5
+     - -54.8
+   * - noise at 20 MHz, estimate from .noise (dBc/Hz)
+     - -148
+     - -168.7
+     - -169.1
+     - -168.4
+     - -168.7
+   * - power (uW)
+     - 300 at tt
+     - 98.9
+     -
+     -
+     -
+   * - trim from the search
+     -
+     - 11
+     - 3
+     - 22
+     - 11
+   * - R·C error after the calibration (%)
+     - ±4
+     - -0.03
+     - -0.28
+     - +0.95
+     - -2.1 to +1.9
+   * - R·C error with the reset trim 16 (%)
+     - printed
+     - +10.0
+     - +31.0
+     - -8.9
+     -
+   * - done after reset release (us)
+     - 2
+     - 0.68
+     - 0.68
+     - 0.68
+     - 0.68
+   * - BB above VREFL during reset (mV)
+     -
+     - 1.5
+     - 1.8
+     - 1.5
+     -
+
+With the trim that the calibration finds, the tone gives the same image and noise; in the mismatch
+samples its HD3 spreads from -70.4 to -49.4 dBc, because the trimmed R·C error there reaches 2.1%.
+The tone started from a settled code-0 idle without a reset (``tone_idle``) gives -60.2 dBc of image
+and -58.5 dBc of HD3 at ff_hot, the same to four digits as the tone that starts from reset, so the off
+trim steps do not disturb the first tone after an idle. That this bench fails without the bottom-plate
+PMOS of ``cbb_bank`` has not been shown yet; the planted faults are still open.
+
+Block figures from the check decks in ``spice/checks`` (schematic, tt unless named): unit 111 kOhm,
+C_a 12.1 fF, off unit 22.4 fF and on unit 10.3 fF on BB; C_BB bank 33.1 + 0.998·trim pF; reset switch
+10.7 Ohm; StrongARM decision on 1 mV in 0.95 ns (1.6 ns at ss_cold). The ``blockparams`` bench gives
+G_load/G_u = 22.4 and C_a/C_BB(64) = 2.44e-4 for the code generator.
+
+.. image:: tone_spectrum.png
+
+.. image:: tone_waveform.png
 
 CPU time
 --------
 
-CPU_TIME
+One tone run (307 samples, 4.85 us) took 352 s on one core at tt in the full run, with eight runs
+side by side on eight cores; a cal run took 257 s and a caltone run 565 s. The whole ``.ci/run``,
+installs, builds, sign-off and tests included, took 1527 s of wall time on eight cores. About 250
+MOSFETs of the driver dominate each step; a machine with two cores would need about four times as
+long.
 
 Open items
 ----------

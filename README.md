@@ -26,7 +26,35 @@ CMOS Digital RF Transmitters" (Paro Filho, Craninckx, Wambacq, Ingels), chapters
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/colqdac.toml` of the whole configuration
+(the run of `make check`), on the schematic: no block is drawn yet, so nothing is extracted, and the
+model of errors and noise is not built. Mismatch rows use the kit's mismatch models with five fixed
+seeds at tt. The verdict of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows
+whose benches do not exist yet are listed in `signoff/pending`.
+
+| Row | Limit | Figure | At | Status |
+|---|---|---|---|---|
+| function_tt: fundamental at BB, tt | 0.57 to 0.63 V | 0.602 V | tt | met |
+| function: fundamental at BB, every corner | 0.57 to 0.63 V | 0.600 to 0.602 V | tt, ss_cold, ff_hot | met |
+| image at F_S - f0 | ≤ -55 dBc | -60.0 dBc (worst) | tt | met |
+| image_mismatch | ≤ -55 dBc | -60.0 dBc (worst of 5) | tt | met |
+| hd3 | ≤ -45 dBc | -55.1 dBc (worst; -58.5 at ss_cold and ff_hot) | tt | met |
+| hd3_mismatch | ≤ -45 dBc | -54.8 dBc (worst of 5) | tt | met |
+| noise at 20 MHz, mid-code (estimate from .noise) | ≤ -148 dBc/Hz | -168.4 dBc/Hz (worst) | ff_hot | met |
+| power from VDD, VREFH and VREFL | ≤ 300 uW | 98.9 uW | tt | met |
+| rc_error, R·C after trim | ±4 % | -0.28 to +0.95 % | ss_cold, tt, ff_hot | met |
+| rc_error_mismatch | ±4 % | -2.1 to +1.9 % | tt, 5 samples | met |
+| rc_error_pretrim (printed) | none | -8.9 to +31.0 % | ff_hot, ss_cold | printed |
+| done after reset release | ≤ 2 us | 0.68 us | every corner | met |
+| caltone image, HD3, noise, power | as above | -60.0 dBc, -55.1 dBc, -168.4 dBc/Hz, 98.9 uW | worst corner | met |
+| caltone mismatch image, HD3, noise | as above | -60.0 dBc, -49.4 dBc, -168.5 dBc/Hz | tt, 5 samples | met |
+| image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -60.2 dBc, -58.5 dBc | ff_hot | met |
+| model_hd3, logic_bench, logic_reset, flow rows | see the limits | no bench yet | | open |
+| hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -55.1 dBc on the schematic | tt | printed |
+| rc_residual_stretch (stretch) | ±1.5 % | -0.28 to +0.95 % | every corner | printed |
+
+The tone's spectrum at tt, from the same run, is in `doc/tone_spectrum.png`, and the datasheet is
+`doc/datasheet.rst`.
 
 ## Use
 
@@ -41,7 +69,9 @@ The project needs the `signoff` command, the project's sign-off tool, on the PAT
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models,
 Verilator, Icarus Verilog, Python 3.11 with NumPy and pytest, and the kit in `$PDK_ROOT/ihp-sg13g2`.
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing and runs `make check`. `make block-params` renews the code
+generator's block parameters from the `blockparams` bench at tt, and `python3 doc/plots.py RUN LABEL`
+(which needs matplotlib) redraws the datasheet's plots from a tone run's folder.
 
 ## Layout of the repository
 
