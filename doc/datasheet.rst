@@ -161,7 +161,8 @@ PMOS of ``cbb_bank`` has not been shown yet; the planted faults are still open.
 
 Block figures from the check decks in ``spice/checks`` (schematic, tt unless named): unit 111 kOhm,
 C_a 12.1 fF, off unit 22.4 fF and on unit 10.3 fF on BB; C_BB bank 33.1 + 0.998·trim pF; reset switch
-10.7 Ohm; StrongARM decision on 1 mV in 0.95 ns (1.6 ns at ss_cold). The ``blockparams`` bench gives
+10.7 Ohm; StrongARM decision on 1 mV in 0.95 ns (1.6 ns at ss_cold, from the same deck with the corner's
+model sections, supply and temperature). The ``blockparams`` bench gives
 G_load/G_u = 22.4 and C_a/C_BB(64) = 2.44e-4 for the code generator.
 
 .. image:: tone_spectrum.png

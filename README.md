@@ -38,7 +38,7 @@ whose benches do not exist yet are listed in `signoff/pending`.
 | function: fundamental at BB, every corner | 0.57 to 0.63 V | 0.600 to 0.602 V | tt, ss_cold, ff_hot | met |
 | image at F_S - f0 | ≤ -55 dBc | -60.0 dBc (worst) | tt | met |
 | image_mismatch | ≤ -55 dBc | -60.0 dBc (worst of 5) | tt | met |
-| hd3 | ≤ -45 dBc | -55.1 dBc (worst; -58.5 at ss_cold and ff_hot) | tt | met |
+| hd3 | ≤ -45 dBc | -55.1 dBc (worst; -58.0 at ss_cold, -58.5 at ff_hot) | tt | met |
 | hd3_mismatch | ≤ -45 dBc | -54.8 dBc (worst of 5) | tt | met |
 | noise at 20 MHz, mid-code (estimate from .noise) | ≤ -148 dBc/Hz | -168.4 dBc/Hz (worst) | ff_hot | met |
 | power from VDD, VREFH and VREFL | ≤ 300 uW | 98.9 uW | tt | met |
