@@ -7,10 +7,11 @@ JOBS ?= $(shell nproc)
 
 CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc
 COSIM := build/cosim/qdac_seq_cosim.so
+LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes block-params clean
+.PHONY: all tone test check cosim codes layout block-params clean
 
-all: codes cosim
+all: codes cosim layout
 
 codes: $(CODES)
 
@@ -21,6 +22,11 @@ build/codes/tone_idle_pwl.inc: colqdac/codes.py colqdac/block_params.toml
 	$(PYTHON) -m colqdac.codes --idle --out $@
 
 cosim: $(COSIM)
+
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
+	$(PYTHON) layout/core.py build/layout $*
 
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim
