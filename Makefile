@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/colqdac.toml
 JOBS ?= $(shell nproc)
 
-CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc
+CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/caltone_pwl.inc
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
@@ -20,6 +20,9 @@ build/codes/tone_pwl.inc: colqdac/codes.py colqdac/block_params.toml
 
 build/codes/tone_idle_pwl.inc: colqdac/codes.py colqdac/block_params.toml
 	$(PYTHON) -m colqdac.codes --idle --out $@
+
+build/codes/caltone_pwl.inc: colqdac/codes.py colqdac/block_params.toml
+	$(PYTHON) -m colqdac.codes --sequencer --out $@
 
 cosim: $(COSIM)
 

@@ -2,62 +2,34 @@ colqdac cal: start-up calibration with qdac_seq co-simulated by Verilator, R*C e
 .include bench.inc
 .include ../spice/colqdac.spice
 
-* The comparator resolves about 2 mV per 1% of R*C. With the default trapezoidal
-* integration and reltol its regeneration from such inputs came out wrong, so
-* this bench integrates with gear at reltol 1e-4.
-.option method=gear reltol=1e-4
-
 * bench pins of the sequencer: changes at falling clock edges through 1 kOhm
 * pre-trim exponential at code 64 in reset from 4.5 T, reset release at 40.5 T, code 64 again from 90.5 T
-Vcodein6 ci6_src 0 pwl(0 0 70.3125n 0 70.4125n {vdd} 476.5625n {vdd} 476.6625n 0 1.4140625u 0 1.4141625u {vdd})
-Vsignin si_src 0 pwl(0 0 70.3125n 0 70.4125n {vdd} 476.5625n {vdd} 476.6625n 0 1.4140625u 0 1.4141625u {vdd})
-Vrstn rstn_src 0 pwl(0 0 632.8125n 0 632.9125n {vdd})
+Vcodein6 ci6_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {30.5*tsample} {vdd} {30.5*tsample+100p} 0
++ {90.5*tsample} 0 {90.5*tsample+100p} {vdd})
+Vsignin si_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {30.5*tsample} {vdd} {30.5*tsample+100p} 0
++ {90.5*tsample} 0 {90.5*tsample+100p} {vdd})
+Vrstn rstn_src 0 pwl(0 0 {40.5*tsample} 0 {40.5*tsample+100p} {vdd})
 Rcodein6 ci6_src ci6_pin 1k
 Rsignin si_src si_pin 1k
 Rrstn rstn_src rstn_pin 1k
 Ccodein6 ci6_pin 0 2f
 Csignin si_pin 0 2f
 Crstn rstn_pin 0 2f
-
-* sequencer: the wrapper's vectors are wired most significant bit first, and its
-* digital nodes need names of their own, apart from the analog pins they follow
-abin [ci6_pin si_pin CMP rstn_pin CLK] [dci6 dsi dcmp drstn dclk] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-adut [dzero dci6 dzero dzero dzero dzero dzero dzero dsi dcmp drstn dclk]
-+ [dspare dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dt4 dt3 dt2 dt1 dt0 dbbrst dcmpen ddone] null seq
-* The outputs change 300 ps after the clock edge, a standard-cell flop's clock
-* to output, which keeps the driver's flops clear of a hold race.
-.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=300p
-azero dzero low_level
-.model low_level d_pulldown
-about [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dbbrst dcmpen dt4 dt3 dt2 dt1 dt0 ddone]
-+ [d7_src d6_src d5_src d4_src d3_src d2_src d1_src d0_src sgn_src rsti_src stbi_src
-+ t4_seq t3_seq t2_seq t1_seq t0_seq done_pin] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-Rd7 d7_src D7 1k
-Rd6 d6_src D6 1k
-Rd5 d5_src D5 1k
-Rd4 d4_src D4 1k
-Rd3 d3_src D3 1k
-Rd2 d2_src D2 1k
-Rd1 d1_src D1 1k
-Rd0 d0_src D0 1k
-Rsgn sgn_src SGN 1k
-Rrsti rsti_src RSTI 1k
-Rstbi stbi_src STBI 1k
-
-Rt0 t0_seq T0 1k
-Rt1 t1_seq T1 1k
-Rt2 t2_seq T2 1k
-Rt3 t3_seq T3 1k
-Rt4 t4_seq T4 1k
+Vcodein_low ci_low 0 0
+Rcodein0 ci_low ci0_pin 1k
+Rcodein1 ci_low ci1_pin 1k
+Rcodein2 ci_low ci2_pin 1k
+Rcodein3 ci_low ci3_pin 1k
+Rcodein4 ci_low ci4_pin 1k
+Rcodein5 ci_low ci5_pin 1k
+Rcodein7 ci_low ci7_pin 1k
+.include sequencer.inc
 
 .control
 tran 0.2n 1.76u
 
 * tau from three equally spaced points of a settled code-64 exponential, 8 samples apart
-* The target is 64.44 ns: R_u * C_BB = 5.556 us with R_u / R_load = 22.22.
-let tau_target = 64.44e-9
+.include target.ctl
 meas tran pre1 find v(bb) at=125n
 meas tran pre2 find v(bb) at=250n
 meas tran pre3 find v(bb) at=375n

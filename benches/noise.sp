@@ -1,7 +1,5 @@
 colqdac noise: .noise of BB at code 128 to VREFH with the searched trim (an estimate; ngspice has no periodic noise)
-Vvcm vcm 0 {vcm}
-.include replica.inc
-.include ../spice/colqdac.spice
+.include core.inc
 
 * lone 5 kOhm rppd: its .noise must equal 4kTR
 Xchk chk 0 0 rppd w=1u l=19.2u
@@ -12,14 +10,14 @@ Bthermometer thermometer 0 v=temper
 .include supply.ctl
 .include search.ctl
 
-* replica at code 128 to VREFH: bit 7 on, bit 6 off
-alter vsgp6 dc = $&logic_high
-alter vsgp7 dc = 0
-let replica_trim = trim_code
-.include replica_trim.ctl
+* code 128 to VREFH: bit 7 on, bit 6 off
+alter vgp6 dc = $&logic_high
+alter vgp7 dc = 0
+let core_trim = trim_code
+.include core_trim.ctl
 
 * carrier power of the 600 mVpp tone, 0.3^2 / 2
-noise v(s_bb) isbb lin 1 20meg 20meg
+noise v(bb) ibb lin 1 20meg 20meg
 let psd = onoise_spectrum^2
 let psd20m_dbc_hz = 10 * log10(psd / 0.045)
 print psd20m_dbc_hz

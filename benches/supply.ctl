@@ -1,6 +1,2 @@
-* Logic level of the bench's supply, kept across analyses
-op
-let supply_now = v(s_vdd)
-set supply = $&supply_now
-destroy all
-let logic_high = $supply
+* logic_high from the bench's supply source
+let logic_high = @vvdd[dc]

@@ -4,7 +4,8 @@ colqdac tone from idle: the tone started from the settled code-0 state, trim hel
 
 .control
 .include supply.ctl
-.include search.ctl
+* the reset trim; python3 -m colqdac.tone puts the searched trim here
+let trim_code = 16
 let trim_held = 1
 .include trim.ctl
 .include tone_run.ctl

@@ -7,8 +7,8 @@ that lands exactly on V[k] is
     G = -ln(1 - Q / (C_BB * dV)) * C_BB * F_S,   Q = C_BB * (V[k] - V[k-1]),   dV = V_th(G) - V[k-1]
 
 ("Charge-Based CMOS Digital RF Transmitters", section 4.2.2, equation 4.12, with the load's
-Thevenin voltage and the array's own capacitance added). Because V_th depends on G, the
-equation is solved by bisection. The generator runs open loop: it tracks its own prediction of
+Thevenin voltage, the array's own capacitance, the references' source resistance and the charge
+of the units that switch added). Because V_th depends on G, the equation is solved by bisection. The generator runs open loop: it tracks its own prediction of
 V[k] from the rounded code, never the target.
 """
 
@@ -36,18 +36,35 @@ class Design:
     vrefh: float = 0.95
     vrefl: float = 0.25
     vcm: float = 0.6
-    g_unit: float = 9e-6
+    g_unit: float = 9e-6  # to VREFH, with no other unit on the reference
     c_bb: float = 50e-12  # at code 64, all parasitics included
     g_load_ratio: float = 200e-6 / 9e-6  # G_load / G_u
     c_a_ratio: float = 0.0  # C_a / C_BB(64), switch-end capacitance of one off unit
 
+    # switching and reference terms of the transistor array, none in an ideal one
+    g_low_ratio: float = 1.0  # G_u to VREFL / G_u to VREFH
+    r_source_ratio_high: float = 0.0  # reference source resistance * G_u
+    r_source_ratio_low: float = 0.0
+    c_on_ratio_high: float = 0.0  # C_on / C_BB(64)
+    c_on_ratio_low: float = 0.0
+    c_off_ratio_high: float = None  # C_off / C_BB(64); None takes C_a alone
+    c_off_ratio_low: float = None
+    v_inject_high: float = 0.0  # Q_inject / C_BB(64)
+    v_inject_low: float = 0.0
+
     def __post_init__(self):
-        for name in ("fs", "g_unit", "c_bb"):
-            if not math.isfinite(getattr(self, name)) or getattr(self, name) <= 0:
+        for name in ("fs", "g_unit", "c_bb", "g_low_ratio"):
+            if not _finite(getattr(self, name)) or getattr(self, name) <= 0:
                 raise CodeError(f"{name} must be a positive number, not {getattr(self, name)!r}")
-        for name in ("g_load_ratio", "c_a_ratio"):
-            if not math.isfinite(getattr(self, name)) or getattr(self, name) < 0:
+        for name in ("g_load_ratio", "c_a_ratio", "r_source_ratio_high", "r_source_ratio_low",
+                     "c_on_ratio_high", "c_on_ratio_low", "c_off_ratio_high", "c_off_ratio_low"):
+            if getattr(self, name) is None and name.startswith("c_off"):
+                continue
+            if not _finite(getattr(self, name)) or getattr(self, name) < 0:
                 raise CodeError(f"{name} must be zero or positive, not {getattr(self, name)!r}")
+        for name in ("v_inject_high", "v_inject_low"):
+            if not _finite(getattr(self, name)):
+                raise CodeError(f"{name} must be a number, not {getattr(self, name)!r}")
         if not self.vrefl < self.vcm < self.vrefh:
             raise CodeError("the references must bracket VCM")
 
@@ -70,31 +87,91 @@ class Design:
     def reference(self, sign):
         return self.vrefh if sign else self.vrefl
 
+    def _side(self, name, sign):
+        return getattr(self, f"{name}_{'high' if sign else 'low'}")
+
+    def unit_conductance(self, sign):
+        return self.g_unit * (1 if sign else self.g_low_ratio)
+
+    def source_resistance(self, sign):
+        return self._side("r_source_ratio", sign) / self.g_unit
+
+    def array_conductance(self, units, sign):
+        """Conductance of `units` units to a reference, through the reference's source resistance."""
+        g_units = units * self.unit_conductance(sign)
+        return g_units / (1 + g_units * self.source_resistance(sign))
+
+    def units(self, g_array, sign):
+        """The (fractional) number of units whose conductance through the source is g_array."""
+        headroom = 1 - g_array * self.source_resistance(sign)
+        return g_array / (self.unit_conductance(sign) * headroom) if headroom > 0 else math.inf
+
+    def turn_on_capacitance(self, sign):
+        return self._side("c_on_ratio", sign) * self.c_bb
+
+    def turn_off_capacitance(self, sign):
+        ratio = self._side("c_off_ratio", sign)
+        return self.c_a if ratio is None else ratio * self.c_bb
+
+    def injected_charge(self, sign):
+        return self._side("v_inject", sign) * self.c_bb
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# Every key that block_params.toml must hold; c_bb follows from tau_target.
+PARAMETER_NAMES = ("g_load_ratio", "c_a_ratio", "tau_target", "g_low_ratio", "r_source_ratio_high",
+                   "r_source_ratio_low", "c_on_ratio_high", "c_on_ratio_low", "c_off_ratio_high",
+                   "c_off_ratio_low", "v_inject_high", "v_inject_low")
+
 
 def load_design(path=PARAMS, **changes):
-    """The design with C_a and G_load/G_u from the block simulation recorded in block_params.toml."""
+    """The design with the block parameters recorded in block_params.toml.
+
+    The calibration sets the time constant at code 64 with the load, so C_BB(64) is taken as
+    tau_target * (G(64) + G_load) on the design's G_u.
+    """
     try:
         table = tomllib.loads(Path(path).read_text())
-        values = {"g_load_ratio": float(table["g_load_ratio"]), "c_a_ratio": float(table["c_a_ratio"])}
+        values = {name: float(table[name]) for name in PARAMETER_NAMES}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CodeError(f"{path}: no usable block parameters ({error})") from None
-    return Design(**(values | changes))
+    tau_target = values.pop("tau_target")
+    if not _finite(tau_target) or tau_target <= 0:
+        raise CodeError(f"{path}: tau_target must be a positive time, not {tau_target!r}")
+    design = Design(**(values | changes))
+    if "c_bb" not in changes:
+        c_bb = tau_target * (design.array_conductance(64, 1) + design.g_load)
+        design = dataclasses.replace(design, c_bb=c_bb)
+    return design
 
 
-def turn_off_step(design, v_bb, previous, code):
-    """BB step at the start of a sample from units that were on and are now off.
+def transition_step(design, v_bb, previous, code, sign):
+    """BB step at the start of a sample from the units that change state.
 
-    Each such unit's switch end sat at its reference and now shares C_a*(V_ref - V_BB) with BB
-    through its rppd, within about R_u*C_a.
+    A unit that leaves its reference still delivers C_off*(V_ref - V_BB) + Q_inject: its switch end
+    shares C_a with BB through the rppd, and its switch opens late, after the driver's delay. A unit
+    that joins a reference misses C_on*(V_ref - V_BB) of its first sample. A unit that changes sign
+    does both.
     """
     old_code, old_sign = previous
-    leaving = old_code & ~code & FULL_SCALE
-    return leaving * design.c_a * (design.reference(old_sign) - v_bb) / design.capacitance(code)
+    stay = old_code & code if old_sign == sign else 0
+    leaving = old_code & ~stay & FULL_SCALE
+    entering = code & ~stay & FULL_SCALE
+    charge = 0.0
+    if leaving:
+        charge += leaving * (design.turn_off_capacitance(old_sign) * (design.reference(old_sign) - v_bb)
+                             + design.injected_charge(old_sign))
+    if entering:
+        charge -= entering * design.turn_on_capacitance(sign) * (design.reference(sign) - v_bb)
+    return charge / design.capacitance(code)
 
 
 def segment(design, v_start, code, sign, fraction=1.0):
     """BB after `fraction` of a sample with `code` units on `sign`'s reference (code may be fractional)."""
-    g_array = code * design.g_unit
+    g_array = design.array_conductance(code, sign)
     g_total = g_array + design.g_load
     if not g_total:
         return v_start
@@ -138,18 +215,22 @@ def conductance(design, v_start, v_target, sign, code_guess=64.0):
 
 
 def next_code(design, v_bb, v_target, previous):
-    """(code, sign, V at the end of the sample) for one sample, rounded, clipped and predicted."""
+    """(code, sign, V at the end of the sample) for one sample, rounded, clipped and predicted.
+
+    Sign is high when the load alone, after every unit has left, would end below the target.
+    """
+    v_free = v_bb + transition_step(design, v_bb, previous, 0, 0)
+    sign = int(v_target > segment(design, v_free, 0, 0))
     code = previous[0]
     for _ in range(4):
-        v_start = v_bb + turn_off_step(design, v_bb, previous, code)
-        sign = int(v_target > segment(design, v_start, 0, 0))
-        units = min(FULL_SCALE, conductance(design, v_start, v_target, sign, code) / design.g_unit)
+        v_start = v_bb + transition_step(design, v_bb, previous, code, sign)
+        units = min(FULL_SCALE, design.units(conductance(design, v_start, v_target, sign, code), sign))
         new = int(max(0, round(units)))
         if new == code:
             break
         code = new
-    v_start = v_bb + turn_off_step(design, v_bb, previous, code)
     sign = sign if code else 0
+    v_start = v_bb + transition_step(design, v_bb, previous, code, sign)
     return code, sign, segment(design, v_start, code, sign)
 
 
@@ -177,7 +258,7 @@ def waveform(design, codes, signs, v_start, oversample=64):
     fractions = np.arange(oversample) / oversample
     for code, sign in zip(codes, signs):
         code, sign = int(code), int(sign)
-        v_bb += turn_off_step(design, v_bb, previous, code)
+        v_bb += transition_step(design, v_bb, previous, code, sign)
         values.extend(segment(design, v_bb, code, sign, fraction) for fraction in fractions)
         v_bb = segment(design, v_bb, code, sign)
         previous = (code, sign)
@@ -225,41 +306,66 @@ def tone_codes(design, tone=Tone(), idle=False):
             np.concatenate([resets, np.zeros(len(codes), dtype=int)]), predicted)
 
 
-def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=None, name="tone"):
-    """Bench sources for the code pins: each pin changes at the falling clock edge before its sample.
+# The caltone bench releases the sequencer's reset at 4.5 T. The sequencer then runs five trials of
+# 8 samples and a closing reset of 3, and passes code_in through from the edge at 48 T, so the tone's
+# three reset samples fall on the closing reset. Sample k is captured at (45 + k) T and retimed by
+# the driver one edge later.
+SEQUENCER_CAPTURE_EDGE = 45
 
-    Sample k is retimed by the rising clock edge at first_edge + k * period.
+PINS = {
+    "driver": {"code": "d{bit}", "sign": "sgn", "reset": "rsti"},
+    "sequencer": {"code": "ci{bit}", "sign": "si", "reset": None},
+}
+
+
+def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=None, name="tone", pins="driver"):
+    """Bench sources for the code pins: each pin changes half a sample before the edge that takes it.
+
+    Sample k is taken by the rising clock edge at first_edge + k * period, by the driver's pins
+    (d0..d7, sgn, rsti) or by the sequencer's (ci0..ci7, si), which have no reset pin.
     """
     if not len(codes) == len(signs) == len(resets):
         raise CodeError("codes, signs and resets differ in length")
     if any(not 0 <= int(code) <= FULL_SCALE for code in codes) or any(int(s) not in (0, 1) for s in (*signs, *resets)):
         raise CodeError("a code or flag is out of range")
+    if pins not in PINS:
+        raise CodeError(f"no pins named {pins!r}")
+    names = PINS[pins]
     first_edge = period if first_edge is None else first_edge
-    pins = {f"d{bit}": [(int(code) >> bit) & 1 for code in codes] for bit in range(BITS)}
-    pins |= {"sgn": [int(s) for s in signs], "rsti": [int(r) for r in resets]}
+    levels = {names["code"].format(bit=bit): [(int(code) >> bit) & 1 for code in codes] for bit in range(BITS)}
+    levels[names["sign"]] = [int(s) for s in signs]
+    if names["reset"]:
+        levels[names["reset"]] = [int(r) for r in resets]
+    node = "{pin}_pin" if pins == "sequencer" else "{upper}"
     lines = [f"* {name} code pins, generated by python3 -m colqdac.codes; do not edit"]
-    for pin, levels in pins.items():
+    for pin, bits in levels.items():
         points, level = ["0 0"], 0
-        for k, bit in enumerate(levels):
+        for k, bit in enumerate(bits):
             if bit != level:
                 change = first_edge + k * period - period / 2
                 points.append(f"{change:.6e} {{vdd*{level}}} {change + edge:.6e} {{vdd*{bit}}}")
                 level = bit
         lines.append(f"v{pin}_{name} {pin}_src 0 pwl({' '.join(points)})")
-        lines.append(f"r{pin}_{name} {pin}_src {pin.upper()} 1k")
+        lines.append(f"r{pin}_{name} {pin}_src {node.format(pin=pin, upper=pin.upper())} 1k")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m colqdac.codes", description="Write the tone bench's code sources.")
-    parser.add_argument("--params", default=str(PARAMS), help="block parameters (C_a and G_load/G_u)")
+    parser = argparse.ArgumentParser(prog="python3 -m colqdac.codes", description="Write the tone benches' code sources.")
+    parser.add_argument("--params", default=str(PARAMS), help="block parameters from colqdac.blockparams")
     parser.add_argument("--out", required=True, help="SPICE include to write")
-    parser.add_argument("--idle", action="store_true", help="start from the settled idle state at code 0, without reset")
+    start = parser.add_mutually_exclusive_group()
+    start.add_argument("--idle", action="store_true", help="start from the settled idle state at code 0, without reset")
+    start.add_argument("--sequencer", action="store_true", help="drive the sequencer's code_in after its calibration")
     args = parser.parse_args(argv)
     try:
         design = load_design(args.params)
         codes, signs, resets, _ = tone_codes(design, idle=args.idle)
-        text = pwl_include(codes, signs, resets)
+        if args.sequencer:
+            text = pwl_include(codes, signs, resets, first_edge=SEQUENCER_CAPTURE_EDGE / design.fs,
+                               name="caltone", pins="sequencer")
+        else:
+            text = pwl_include(codes, signs, resets)
     except CodeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

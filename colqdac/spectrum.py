@@ -76,15 +76,15 @@ def power_uw(data, start, stop):
     return total * 1e6
 
 
-def tone_window(tone=Tone(), period=PERIOD):
-    """Start and stop of the recorded samples. The clock's first rising edge is at one period."""
-    start = period + tone.record_start * period
+def tone_window(tone=Tone(), period=PERIOD, first_edge=PERIOD):
+    """Start and stop of the recorded samples, sample 0 being retimed by the edge at first_edge."""
+    start = first_edge + tone.record_start * period
     return start, start + tone.record * period
 
 
-def measure(folder, tone=Tone()):
+def measure(folder, tone=Tone(), first_edge=PERIOD):
     folder = Path(folder)
-    start, stop = tone_window(tone)
+    start, stop = tone_window(tone, first_edge=first_edge)
     wave = read_columns(folder / "tone_bb.txt", 2)
     figures = tone_figures(resample(wave[:, 0], wave[:, 1], start, tone.record), tone.cycles, tone.record)
     figures["power_uw"] = power_uw(read_columns(folder / "tone_power.txt", 6), start, stop)

@@ -55,13 +55,66 @@ def test_clipping_at_full_scale():
     assert predicted < 0.9
 
 
-def test_turn_off_charge():
+def test_turn_off_charge_of_c_a_alone():
     # 64 units leave VREFH with BB at 0.6 V: 64 * C_a * 0.35 V onto C_BB(0) = 50 pF + 64 C_a
     design = codes.Design(c_a_ratio=12e-15 / 50e-12)
-    step = codes.turn_off_step(design, 0.6, (64, 1), 0)
+    step = codes.transition_step(design, 0.6, (64, 1), 0, 0)
     assert step == pytest.approx(64 * 12e-15 * 0.35 / (50e-12 + 64 * 12e-15), rel=1e-9)
-    assert codes.turn_off_step(design, 0.6, (64, 0), 0) == pytest.approx(-step * 0.35 / 0.35 * (0.35 / 0.35), rel=1e-9)
-    assert codes.turn_off_step(design, 0.6, (64, 1), 64) == 0
+    # toward VREFL the swing is -0.35 V
+    assert codes.transition_step(design, 0.6, (64, 0), 0, 0) == pytest.approx(-step, rel=1e-9)
+    assert codes.transition_step(design, 0.6, (64, 1), 64, 1) == 0
+
+
+def switching_design():
+    return codes.Design(c_a_ratio=12e-15 / 50e-12, c_off_ratio_high=17e-15 / 50e-12, c_off_ratio_low=15e-15 / 50e-12,
+                        c_on_ratio_high=8e-15 / 50e-12, c_on_ratio_low=6e-15 / 50e-12,
+                        v_inject_high=0.8e-15 / 50e-12, v_inject_low=-0.5e-15 / 50e-12)
+
+
+def test_transition_of_units_that_leave():
+    # 64 units leave VREFH at 0.6 V: 64 * (17 fF * 0.35 V + 0.8 fC) = 432 fC onto 50.768 pF
+    step = codes.transition_step(switching_design(), 0.6, (64, 1), 0, 0)
+    assert step == pytest.approx(432e-15 / 50.768e-12, rel=1e-9)
+    # 64 units leave VREFL at 0.4 V: 64 * (15 fF * -0.15 V - 0.5 fC) = -176 fC
+    step = codes.transition_step(switching_design(), 0.4, (64, 0), 0, 0)
+    assert step == pytest.approx(-176e-15 / 50.768e-12, rel=1e-9)
+
+
+def test_transition_of_units_that_join():
+    # 64 units join VREFH at 0.6 V and miss 8 fF * 0.35 V each: -179.2 fC onto 50 pF
+    assert codes.transition_step(switching_design(), 0.6, (0, 0), 64, 1) == pytest.approx(-179.2e-15 / 50e-12, rel=1e-9)
+    # 64 join VREFL at 0.8 V: 6 fF * -0.55 V each, +211.2 fC
+    assert codes.transition_step(switching_design(), 0.8, (0, 0), 64, 0) == pytest.approx(211.2e-15 / 50e-12, rel=1e-9)
+
+
+def test_units_that_change_sign_leave_and_join():
+    # 96 units go from VREFH to VREFL, 32 stay off, at 0.6 V onto C_BB(96) = 50 pF - 32 * 12 fF
+    leave = 96 * (17e-15 * 0.35 + 0.8e-15)
+    join = -96 * 6e-15 * -0.35
+    step = codes.transition_step(switching_design(), 0.6, (96, 1), 96, 0)
+    assert step == pytest.approx((leave + join) / (50e-12 - 32 * 12e-15), rel=1e-9)
+    # with the same sign only the two units of bit 1 change
+    step = codes.transition_step(switching_design(), 0.6, (96, 1), 98, 1)
+    assert step == pytest.approx(-2 * 8e-15 * 0.35 / (50e-12 - 34 * 12e-15), rel=1e-9)
+
+
+def test_source_resistance_compresses_large_codes():
+    # 100 units of 9 uS through 10 Ohm: 900 uS / 1.009
+    design = codes.Design(r_source_ratio_high=10 * 9e-6, r_source_ratio_low=20 * 9e-6, g_low_ratio=1.01)
+    assert design.array_conductance(100, 1) == pytest.approx(900e-6 / 1.009, rel=1e-12)
+    assert design.array_conductance(100, 0) == pytest.approx(909e-6 / (1 + 909e-6 * 20), rel=1e-12)
+    for sign in (0, 1):
+        assert design.units(design.array_conductance(137.5, sign), sign) == pytest.approx(137.5, rel=1e-12)
+    assert design.units(1 / 10, 1) == math.inf
+
+
+def test_generator_takes_the_source_resistance_into_its_codes():
+    # a step that needs 100 units of 9 uS needs 100 * 1.009 of them through 10 Ohm
+    ideal = codes.Design(g_load_ratio=0, c_a_ratio=0)
+    v_end = codes.segment(ideal, 0.3, 100, 1)
+    assert codes.next_code(ideal, 0.3, v_end, (0, 0))[0] == 100
+    loaded = codes.Design(g_load_ratio=0, c_a_ratio=0, r_source_ratio_high=10 * 9e-6)
+    assert codes.next_code(loaded, 0.3, v_end, (0, 0))[0] == 101
 
 
 def test_capacitance_grows_with_off_units():
@@ -97,13 +150,33 @@ def test_garbled_targets_fail(target):
         codes.generate(codes.Design(), [0.5, target], 0.25)
 
 
-@pytest.mark.parametrize("changes", [{"c_bb": 0}, {"g_unit": -9e-6}, {"c_a_ratio": float("nan")}, {"vcm": 1.0}])
+@pytest.mark.parametrize("changes", [{"c_bb": 0}, {"g_unit": -9e-6}, {"c_a_ratio": float("nan")}, {"vcm": 1.0},
+                                     {"g_low_ratio": 0}, {"c_on_ratio_low": -1e-4}, {"v_inject_high": float("inf")},
+                                     {"c_off_ratio_high": "1e-4"}])
 def test_garbled_design_fails(changes):
     with pytest.raises(codes.CodeError):
         codes.Design(**changes)
 
 
-@pytest.mark.parametrize("text", ["", "g_load_ratio = 22.2\n", "g_load_ratio = 'x'\nc_a_ratio = 1e-4\n", "g_load_ratio = [\n"])
+PARAMETERS = {name: 0.0 for name in codes.PARAMETER_NAMES} | {"g_load_ratio": 22.2, "tau_target": 64.44e-9,
+                                                               "g_low_ratio": 1.0}
+
+
+def parameter_text(table):
+    return "".join(f"{name} = {value!r}\n" for name, value in table.items())
+
+
+def test_block_parameters_set_c_bb_from_the_target(tmp_path):
+    # 64.44 ns * (64 + 22.2) * 9 uS = 49.99 pF
+    path = tmp_path / "params.toml"
+    path.write_text(parameter_text(PARAMETERS))
+    assert codes.load_design(path).c_bb == pytest.approx(64.44e-9 * 86.2 * 9e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "g_load_ratio = 22.2\n", "g_load_ratio = [\n",
+                                  parameter_text(PARAMETERS | {"c_a_ratio": "x"}),
+                                  parameter_text(PARAMETERS | {"tau_target": -1.0}),
+                                  parameter_text({k: v for k, v in PARAMETERS.items() if k != "v_inject_low"})])
 def test_garbled_block_parameters_fail(tmp_path, text):
     path = tmp_path / "params.toml"
     path.write_text(text)
@@ -138,6 +211,18 @@ def test_cli_writes_include(tmp_path):
     out = tmp_path / "tone.inc"
     assert codes.main(["--out", str(out)]) == 0
     assert out.read_text().count("pwl(") == 10
+
+
+def test_sequencer_pins_take_the_codes_after_the_calibration(tmp_path):
+    text = codes.pwl_include([0, 3, 1], [0, 1, 1], [1, 0, 0], period=10e-9, edge=100e-12, first_edge=450e-9,
+                             name="caltone", pins="sequencer")
+    lines = {line.split()[0]: line for line in text.split("\n") if line.startswith(("v", "r"))}
+    # ci0 rises for sample 1, taken at 460 ns, half a sample before
+    assert "4.550000e-07 {vdd*0} 4.551000e-07 {vdd*1}" in lines["vci0_caltone"]
+    assert lines["rci0_caltone"] == "rci0_caltone ci0_src ci0_pin 1k"
+    assert "vsi_caltone" in lines and not any("rsti" in name for name in lines)
+    with pytest.raises(codes.CodeError):
+        codes.pwl_include([0], [0], [0], pins="engine")
 
 
 def test_cli_fails_on_missing_parameters(tmp_path):

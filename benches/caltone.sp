@@ -1,0 +1,27 @@
+colqdac caltone: reset release, calibration with qdac_seq, then the tone's codes through qdac_seq, one transient
+.include bench.inc
+.include ../spice/colqdac.spice
+.include ../build/codes/caltone_pwl.inc
+
+* reset release at 4.5 T; the tone's code_in follows the calibration
+Vrstn rstn_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd})
+Rrstn rstn_src rstn_pin 1k
+.include sequencer.inc
+
+.control
+* 45 samples of calibration, then the tone's 307 from the closing reset on, one spare
+tran 0.5n 5.53125u 0 1n
+.include tone_record.ctl
+
+meas tran t_release when v(rstn_pin)=0.6 rise=1
+meas tran t_done when v(done_pin)=0.6 rise=1
+let done_us = (t_done - t_release) * 1e6
+meas tran trim0 find v(t0_seq) at=5.5u
+meas tran trim1 find v(t1_seq) at=5.5u
+meas tran trim2 find v(t2_seq) at=5.5u
+meas tran trim3 find v(t3_seq) at=5.5u
+meas tran trim4 find v(t4_seq) at=5.5u
+meas tran logic_high find v(vdd_src) at=5.5u
+let trim_found = (trim0 + 2 * trim1 + 4 * trim2 + 8 * trim3 + 16 * trim4) / logic_high
+print done_us trim_found
+.endc

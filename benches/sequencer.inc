@@ -1,0 +1,38 @@
+* qdac_seq in d_cosim (Verilator) between the bench's pins ci0_pin..ci7_pin, si_pin, rstn_pin and the block
+* The wrapper's vectors are wired most significant bit first, and its digital nodes need names
+* of their own, apart from the analog pins they follow.
+abin [ci7_pin ci6_pin ci5_pin ci4_pin ci3_pin ci2_pin ci1_pin ci0_pin si_pin CMP rstn_pin CLK]
++ [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi dcmp drstn dclk] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+adut [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi dcmp drstn dclk]
++ [dspare dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dt4 dt3 dt2 dt1 dt0 dbbrst dcmpen ddone] null seq
+* The outputs change 300 ps after the clock edge, a standard-cell flop's clock
+* to output, which keeps the driver's flops clear of a hold race.
+.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=300p
+about [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dbbrst dcmpen dt4 dt3 dt2 dt1 dt0 ddone]
++ [d7_src d6_src d5_src d4_src d3_src d2_src d1_src d0_src sgn_src rsti_src stbi_src
++ t4_seq t3_seq t2_seq t1_seq t0_seq done_pin] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* outputs to the block through 1 kOhm
+Rd7 d7_src D7 1k
+Rd6 d6_src D6 1k
+Rd5 d5_src D5 1k
+Rd4 d4_src D4 1k
+Rd3 d3_src D3 1k
+Rd2 d2_src D2 1k
+Rd1 d1_src D1 1k
+Rd0 d0_src D0 1k
+Rsgn sgn_src SGN 1k
+Rrsti rsti_src RSTI 1k
+Rstbi stbi_src STBI 1k
+Rt0 t0_seq T0 1k
+Rt1 t1_seq T1 1k
+Rt2 t2_seq T2 1k
+Rt3 t3_seq T3 1k
+Rt4 t4_seq T4 1k
+
+* The comparator resolves about 2 mV per 1% of R*C. With the default trapezoidal
+* integration and reltol its regeneration from such inputs came out wrong, so
+* the calibration integrates with gear at reltol 1e-4.
+.option method=gear reltol=1e-4

@@ -1,0 +1,105 @@
+"""Running the project's decks from a command bench of signoff.
+
+signoff runs a command bench once for each corner and sample, with the corner's models in
+$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Each deck runs in $SIGNOFF_DIR, and any failed
+simulation stops the bench.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)""", re.I)
+
+
+class BenchError(RuntimeError):
+    """A deck that could not be built or run."""
+
+
+def environment():
+    """(run folder, header, netlist) from signoff's environment."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        raise BenchError(f"{error} is not set; signoff runs this bench") from None
+
+
+def expand(path, parents=(), lines=None):
+    """The deck's lines with the project's own .include files read in (a deck's title line dropped).
+
+    `lines` stands in for the file's own text, so that a caller can change a deck before it is expanded.
+    """
+    path = Path(path)
+    if lines is None:
+        if not path.is_file():
+            raise BenchError(f"{path}: no such bench file")
+        lines = path.read_text().replace("$ROOT", str(ROOT)).split("\n")
+        if not parents:
+            lines = lines[1:]
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and not Path(match[1]).is_absolute():
+            other = (path.parent / match[1]).resolve()
+            if other in parents:
+                raise BenchError(f"{path}: includes {other} in a loop")
+            out += expand(other, (*parents, path.resolve()))
+        else:
+            out.append(line)
+    return out
+
+
+def deck(path, replace=None):
+    """A bench deck's expanded lines, with one line of the deck itself swapped first.
+
+    replace = (old, new): `old` must stand exactly once, as a whole line, in the deck's own text.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such bench file")
+    lines = path.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
+    if replace:
+        old, new = replace
+        where = [n for n, line in enumerate(lines) if line.strip() == old]
+        if len(where) != 1:
+            raise BenchError(f"{path}: '{old}' stands {len(where)} times, not once")
+        lines[where[0]] = new
+    return expand(path, lines=lines)
+
+
+def run_deck(name, lines, folder, header, netlist, timeout=3600):
+    """Run one deck in `folder` with the corner's header and the cells; its log."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join([f"colqdac {name}", f".include {header}", f".include {netlist}", *lines, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
+        raise BenchError(f"{name}: ngspice failed, see {path.with_suffix('.log')}")
+    return log
+
+
+def value(log, name):
+    """The last number that a log prints as `name = number`."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise BenchError(f"the log does not print {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BenchError(f"{name} = {found[-1]} is not a number") from None
+
+
+def search_errors(log):
+    """The R*C error of every trim that the search tried, {trim: percent}."""
+    found = re.findall(r"(?m)^trial\s+(\d+)\s+rc_error_pct\s+(\S+)\s*$", log)
+    try:
+        errors = {int(trim): float(error) for trim, error in found}
+    except ValueError:
+        raise BenchError("the search printed an error that is not a number") from None
+    if sorted(errors) != list(range(32)):
+        raise BenchError(f"the search printed trims {sorted(errors)}, not 0 to 31")
+    return errors
