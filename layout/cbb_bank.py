@@ -8,10 +8,10 @@ TILE = 25.77  # 1.000 pF at cap_typ with the sidewall term
 PITCH = 27.6  # Metal5 plates 0.63 um apart (Mn.f asks 0.6 for wide metal)
 
 # Tile map, north row first: F fixed, 0 to 4 trim step. The outer ring is fixed, so every
-# trim tile sees the same neighbours. Each step pairs tiles about the centre, so its
-# centroid is the grid's centre, and the pairs were picked so that every step's second
-# moment comes as near the others' as its tile count allows. Step 0 has one tile, so
-# its partner across the centre is fixed.
+# trim tile sees the same neighbours. Each step pairs tiles about the centre, so a linear
+# gradient moves every step alike, and the pairs also give the steps nearly the same
+# spread (mean square distance from the centre 4.5 to 6.5 pitch squared). Step 0 has one
+# tile, so its partner across the centre is fixed.
 TILE_MAP = """
 F F F F F F F F
 F 4 3 4 2 F 4 F
@@ -34,7 +34,21 @@ BAR_W = 1.0
 def tile_grid():
     """Rows south first, as lists of 'F' or the step number."""
     rows = [line.split() for line in TILE_MAP.strip().splitlines()][::-1]
-    return [[cell if cell == "F" else int(cell) for cell in row] for row in rows]
+    grid = [[cell if cell == "F" else int(cell) for cell in row] for row in rows]
+
+    # tile counts and point symmetry of the map
+    cells = [cell for row in grid for cell in row]
+    if len(grid) != 8 or any(len(row) != 8 for row in grid) or cells.count("F") != 33:
+        raise ValueError("the tile map must be 8 x 8 with 33 fixed tiles")
+    for step in range(5):
+        if cells.count(step) != 2 ** step:
+            raise ValueError(f"step {step} must have {2 ** step} tiles")
+    for row in range(8):
+        for column in range(8):
+            step = grid[row][column]
+            if step not in ("F", 0) and grid[7 - row][7 - column] != step:
+                raise ValueError(f"step {step} is not point-symmetric at row {row}, column {column}")
+    return grid
 
 
 class Drawing:
@@ -82,7 +96,7 @@ def draw():
     grid = tile_grid()
     tile = pcell(layout, "cmim", w=f"{TILE}u", l=f"{TILE}u")
     plate = 0.6  # Metal5 around MIM in the PCell
-    east = 7 * PITCH + TILE + plate
+    low, high = -plate, 7 * PITCH + TILE + plate
 
     # tiles
     for row in range(8):
@@ -100,9 +114,8 @@ def draw():
             if row < 7 and grid[row + 1][column] == "F":
                 drawing.box("Metal5", x + 8, y + TILE, x + TILE - 8, y + PITCH)
 
-    # top plates: TopMetal1 mesh, west entry bar and east bar
-    strip_x = east + 1.5
-    trunk_x = [strip_x + TRUNK_PITCH * step for step in range(5)]
+    # strip columns, west to east
+    trunk_x = [high + 1.5 + TRUNK_PITCH * step for step in range(5)]
     switch_x = trunk_x[-1] + 2.0
     ptap_x = switch_x + 0.81 + 0.5
     well_x = ptap_x + 0.5 + 1.2
@@ -110,7 +123,8 @@ def draw():
     keeper_x = ntap_x + 1.0 + 0.7
     bb_x = keeper_x + 2.0
     east_edge = bb_x + 2.2
-    low, high = -plate, 7 * PITCH + TILE + plate
+
+    # top plates: TopMetal1 mesh, west entry bar and east bar
     drawing.box("TopMetal1", -5.0, low, -2.0, high)
     drawing.box("TopMetal1", bb_x - 1.5, low, bb_x + 1.5, high)
     for index in range(8):
@@ -134,9 +148,9 @@ def draw():
             drawing.vias("Via3", trunk_x[step] - TRUNK_W / 2, y, trunk_x[step] + TRUNK_W / 2, y + TRACK_W)
             track_ends[step].append(y + TRACK_W / 2)
 
-    # switch bands, step 4 at the bottom
+    # switch bands centred on the grid, step 4 at the bottom
     bands = {}
-    y = 66.0
+    y = (high + low - SWITCH_W * 31 - 3.5 * 5) / 2
     for step in (4, 3, 2, 1, 0):
         bands[step] = y
         y += SWITCH_W * 2 ** step + 3.5
