@@ -20,22 +20,33 @@ Rt4 t4_src T4 1k
 
 X1 BB VDD 0 T0 T1 T2 T3 T4 cbb_bank
 
+* BB levels to probe, read back by the control section
+Vlow level_low 0 {vrefl}
+Vmid level_mid 0 {vcm}
+Vhigh level_high 0 {vrefh}
+
 .control
 set num_threads=1
 
-* logic level of this corner's supply
+* logic level of this corner's supply, and the BB levels
 op
 let supply_now = v(vdd_src)
+let low_now = v(level_low)
+let mid_now = v(level_mid)
+let high_now = v(level_high)
 set supply = $&supply_now
+set level_low = $&low_now
+set level_mid = $&mid_now
+set level_high = $&high_now
 destroy all
 let logic_high = $supply
 
 * C_BB at the tone frequency for every code, at VREFL, mid-scale and VREFH
 let tone_frequency = 1.75e6
 let levels = vector(3)
-let levels[0] = 0.25
-let levels[1] = 0.6
-let levels[2] = 0.95
+let levels[0] = $level_low
+let levels[1] = $level_mid
+let levels[2] = $level_high
 let capacitance = vector(32)
 let level = 0
 while level < 3
