@@ -81,3 +81,26 @@ one-sample strobe was captured as its following 0 and never reached the comparat
 cleared every bit and returned trim 0, an R*C error of -7.5% at ss_cold. The sequencer's outputs now
 change 300 ps after the edge, a standard-cell flop's clock to output, and the same run returns trim 3
 with -0.28%. The logic's own flow must keep that clock to output above the driver's hold time.
+
+HD3 lowest 2% away from the calibration target
+----------------------------------------------
+
+With the first cut's code generator, the tone at tt gave HD3 of -55.1 dBc with the searched trim
+(-0.3% R·C error) and -71.7 dBc one trim step higher (+1.7%), so the circuit behaved as if its
+product were 2% away from the one the generator assumed (``doc/calibration.rst``). The ``switching``
+deck, which holds BB at 0.4, 0.6 and 0.8 V and integrates the charge of whole samples, showed why. A
+unit that turns off still delivers about 16.8 fF times its swing plus 0.7 fC, not the 12.1 fF of C_a
+alone, because its switch opens about 0.5 ns after the clock edge and the gate edge injects charge.
+A unit that turns on misses about 0.9 ns of its first sample (8 fF times its swing), and the
+references' 10 Ohm source compress large codes by about 1%. ``colqdac.blockparams`` now takes these
+terms from the deck and the generator carries them, and the calibration target and the generator's
+C_BB(64) come from the same time constant. With the same trims, HD3 is -66.1 dBc at -0.3% and -59.8
+and -53.7 dBc one step either side.
+
+Control variables named like the vectors of an analysis
+--------------------------------------------------------
+
+In the first ``switching`` deck a control variable called ``vrefh`` was read after a transient, whose
+plot holds the node voltage ``vrefh`` as a vector of every time point, so each figure came out as a
+vector. The bank bench met the same with ``frequency`` after ``.ac``. Control variables that live
+across analyses now have names that no node or analysis vector uses (``ref_high``, ``tone_frequency``).
