@@ -2,7 +2,8 @@
 let t_end = t_third + 8 * tsample
 let bb_level = tap_level + offset - 1m
 alter vbb dc = $&bb_level
-tran 100p $&t_end
+* 1 ns caps only the idle stretches; breakpoints and error control resolve the edges
+tran 1n $&t_end
 
 * the first strobe leaves OUT low whatever state the operating point gave it
 let t_look = t_second - tsample / 2

@@ -3,6 +3,10 @@
 .subckt strongarm VDD VSS INP INN STB OUT
 
 * input pair, 100 um^2 each for 0.39 mV of threshold sigma per device
+* The kit's 2 nm length mismatch adds 0.23 mV per device at tt and 0.38 mV at
+* ff_hot, still 0.31 mV with L = 1.56 um. Each input loads its node with 180
+* to 199 fF over 0.25 to 0.95 V at tt, and a decision draws about 320 fC from
+* it for 1 to 2 ns.
 * W/L 145 keeps the pair near weak inversion, so the latch devices reach the
 * input divided by about 4.4 at tt (0.23 mV per mV of latch NMOS threshold).
 xin1 a INP tail VSS sg13_lv_nmos w=120u l=0.83u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
