@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png-bank block-params clean
+.PHONY: all tone test check cosim codes layout layout-png-bank block-params tap-ratio hd3-sweep crossed clean
 
 all: codes cosim layout
 
@@ -45,8 +45,22 @@ tone: all
 # block figures for the code generator and the model, at tt
 block-params: all
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) blockparams --corner tt --out build/blockparams > build/blockparams.log
-	$(PYTHON) -m colqdac.blockparams build/blockparams/spec/blockparams/tt/run.log
+	$(SIGNOFF) sim $(CONFIG) blockparams --corner tt --samples 0 --out build/blockparams > build/blockparams.log
+	$(PYTHON) -m colqdac.blockparams --record build/blockparams/spec/blockparams/tt/command.log
+
+# the threshold tap's ratio from a calibration trial and the comparator's offset, at tt
+tap-ratio: all
+	$(SIGNOFF) sim $(CONFIG) tapratio --corner tt --samples 0 --out build/tapratio > build/tapratio.log
+	cat build/tapratio/spec/tapratio/tt/command.log
+
+# HD3 and image against the trim's R*C error at tt, two trim steps either side
+hd3-sweep: all
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0 --at trim_step=-2,-1,0,1,2 -j 5 --out build/hd3_sweep > build/hd3_sweep.log
+	$(PYTHON) doc/hd3_sweep.py build/hd3_sweep "tt, extracted array and bank" doc/hd3_sweep_extracted.rst
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossed: all
+	$(PYTHON) crossed/run.py -j $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,11 @@
-* The core alone with static gates, for the trim search, .noise and block figures
+* What hangs on BB with static gates, for the trim search, .noise and block figures: the core,
+* and the comparator idle between strobes on the threshold tap
 .include sources.inc
 .include ../spice/colqdac.spice
+Xtap VREFH VREFL TAP 0 thr_tap
+Vstb stb_idle 0 0
+Xcmp VDD 0 BB TAP stb_idle CMP strongarm
+.nodeset v(cmp)=0 v(xcmp.outb)=1
 
 * AC probe current into BB
 Ibb 0 BB dc 0 ac 1

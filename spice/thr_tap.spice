@@ -14,7 +14,8 @@
 xup VREFH TAP VSS rppd w=2u l={ltotal*(1 - alpha)}
 xlo TAP VREFL VSS rppd w=2u l={ltotal*alpha}
 
-* 18 pF holds a 3 fC comparator kick under 0.2 mV down to cap_bcs
+* 18 pF takes the comparator's decision charge (about 320 fC, back within 2 ns
+* through the self-timed reset), so TAP is 0.02 mV off at the next strobe
 xdecap TAP VSS cap_cmim w=25.77u l=25.77u m=18
 
 .ends thr_tap
