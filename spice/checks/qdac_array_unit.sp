@@ -1,67 +1,80 @@
-* qdac_array at tt: unit and code-64 conductance, switch on-resistance, C_a and unit capacitance on BB at 1.75 MHz
+colqdac array unit: resistance, switch on-resistance, C_a and BB capacitance of the array with BB held at VCM
+* signoff sim signoff/qdac_array.toml unit --corner tt (or ss_cold, ff_hot; --schematic for the schematic)
+.option klu
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.include ../qdac_array.spice
+Vvdd VDD 0 {vdd}
+Vvrefh VREFH 0 {vrefh}
+Vvrefl VREFL 0 {vrefl}
+Vbb BB 0 dc {vcm} ac 1
 
-vdd vdd 0 {vdd}
-vrefh vh 0 0.95
-vrefl vl 0 0.25
+Vgp0 gp0 0 {vdd}
+Vgp1 gp1 0 {vdd}
+Vgp2 gp2 0 {vdd}
+Vgp3 gp3 0 {vdd}
+Vgp4 gp4 0 {vdd}
+Vgp5 gp5 0 {vdd}
+Vgp6 gp6 0 {vdd}
+Vgp7 gp7 0 {vdd}
+Vgn0 gn0 0 0
+Vgn1 gn1 0 0
+Vgn2 gn2 0 0
+Vgn3 gn3 0 0
+Vgn4 gn4 0 0
+Vgn5 gn5 0 0
+Vgn6 gn6 0 0
+Vgn7 gn7 0 0
 
-* bit 0 to VREFH, bit 0 to VREFL, bit 6 to VREFH, all bits off
-vb1 b1 0 0.6
-xa1 vh vl b1 vdd 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 qdac_array
-vb2 b2 0 0.6
-xa2 vh vl b2 vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 qdac_array
-vb3 b3 0 0.6
-xa3 vh vl b3 vdd 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 0 qdac_array
-vb4 b4 0 0.6
-xa4 vh vl b4 vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 qdac_array
+XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 qdac_array
 
-* single units for the switch on-resistance
-vu1 u1 0 0.6
-xu1 vh vl u1 vdd 0 0 0 s1 qdac_array_unit
-vu2 u2 0 0.6
-xu2 vh vl u2 vdd 0 vdd vdd s2 qdac_array_unit
-
-* capacitance probes, unit off and on seen from BB, switch node of an off unit
-vc1 c1 0 dc 0.6 ac 1
-xc1 vh vl c1 vdd 0 vdd 0 sc1 qdac_array_unit
-vc2 c2 0 dc 0.6 ac 1
-xc2 vh vl c2 vdd 0 0 0 sc2 qdac_array_unit
-vc3 c3 0 dc 0.6
-vs3 s3 0 dc 0.6 ac 1
-xc3 vh vl c3 vdd 0 vdd 0 s3 qdac_array_unit
+.csparam logic_high={vdd}
+.csparam drop_high={vrefh-vcm}
+.csparam drop_low={vcm-vrefl}
+.csparam reference_high={vrefh}
+.csparam reference_low={vrefl}
 
 .control
-pre_set num_threads=1
-pre_set ng_nomodcheck
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+set num_threads=1
 
+* every unit off: leakage into BB
 op
-let ileak = i(vb4)
-let gup = (i(vb1) - ileak)/0.35
-let gun = (ileak - i(vb2))/0.35
-let g64 = (i(vb3) - ileak)/0.35
-let rup = 1/gup
-let run = 1/gun
-let ratio = g64/gup
-let ronp = (0.95 - v(s1))/i(vu1)
-let ronn = (v(s2) - 0.25)/(-i(vu2))
-echo unit to VREFH $&gup S or $&rup Ohm
-echo unit to VREFL $&gun S or $&run Ohm
-echo code 64 to VREFH $&g64 S or $&ratio units
-echo switch on-resistance PMOS $&ronp Ohm and NMOS $&ronn Ohm
+let leak = i(vbb)
+set leak = "$&leak"
 
+* bit 0, the one unit r08c07, to VREFH and then to VREFL
+alter vgp0 dc = 0
+op
+let current = i(vbb) - $leak
+let vrefh_kohm = drop_high / current / 1k
+let ron_p_kohm = (reference_high - v(xa.sw_r08c07)) / current / 1k
+set vrefh_kohm = "$&vrefh_kohm"
+set ron_p_kohm = "$&ron_p_kohm"
+alter vgp0 dc = $&logic_high
+alter vgn0 dc = $&logic_high
+op
+let current = $leak - i(vbb)
+let vrefl_kohm = drop_low / current / 1k
+let ron_n_kohm = (v(xa.sw_r08c07) - reference_low) / current / 1k
+let vrefh_kohm = $vrefh_kohm
+let ron_p_kohm = $ron_p_kohm
+let unit_kohm = (vrefh_kohm + vrefl_kohm) / 2
+print vrefh_kohm vrefl_kohm unit_kohm ron_p_kohm ron_n_kohm
+alter vgn0 dc = 0
+
+* bit 6 to VREFH, in units of bit 0's one unit
+alter vgp6 dc = 0
+op
+let code64_units = (i(vbb) - $leak) * $vrefh_kohm * 1k / drop_high
+print code64_units
+alter vgp6 dc = $&logic_high
+
+* C_a: the capacitance that bit 7's 128 units add to BB while they are off
 ac lin 1 1.75meg 1.75meg
-let cunitoff = -imag(i(vc1))/(2*pi*1.75e6)
-let cuniton = -imag(i(vc2))/(2*pi*1.75e6)
-let ca = -imag(i(vs3))/(2*pi*1.75e6)
-echo capacitance on BB per unit off $&cunitoff F and on $&cuniton F
-echo C_a at the switch node of an off unit $&ca F
+let bb_off = -imag(i(vbb)) / (2 * pi * 1.75e6)
+set bb_off = "$&bb_off"
+alter vgp7 dc = 0
+ac lin 1 1.75meg 1.75meg
+let c_a_ff = ($bb_off + imag(i(vbb)) / (2 * pi * 1.75e6)) / 128 * 1e15
+let c_bb_off_pf = $bb_off * 1e12
+print c_a_ff c_bb_off_pf
 .endc
 .end
