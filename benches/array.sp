@@ -1,11 +1,18 @@
 colqdac array: DNL of the charge per sample into BB held at VCM, to VREFH and to VREFL
 * KLU, because the extracted array's coupling capacitors made the default solver's
-* factorisation take 120 s of a 150 s run
-.option klu
+* factorisation take 120 s of a 150 s run. At reltol 1e-4 the DNL lies within
+* 0.015 LSB of a run at 1e-5, where the default was 0.05 LSB off.
+.option klu reltol=1e-4
+
+* Gate edges leave 100 ps after each window boundary. A unit that flips from
+* VREFH to VREFL turns on tbbm after its PMOS turns off, as in qdac_driver at tt.
 .param tsample=15.625n tedge=100p tlaunch=100p tbbm=0.5n tgrid=62.5p
-* The last inverter of qdac_driver switches like 8.2 kOhm / scale at tt (its 50%
-* delay into 100 fF), with the scale that qdac_driver gives each bit.
+
+* Each gate line is driven like qdac_driver's last inverter of that bit, which
+* switches like 8.2 kOhm / scale at tt (its 50% delay into 100 fF). The scales
+* are qdac_driver's and must follow it.
 .param rinv=8.2k
+.param scale0=1.5 scale1=1.6 scale2=1.8 scale3=2 scale4=3 scale5=5 scale6=8 scale7=14
 
 * supply and references through their source impedance
 Vvdd vdd_src 0 {vdd}
@@ -21,7 +28,7 @@ Fcharge 0 charge Vbb 1
 Ccharge charge 0 10p
 Rcharge charge 0 1T
 
-* gate lines: the control section writes each source's waveform
+* gate lines, idle until the control section writes each source's waveform
 Vgp0 gp0_src 0 pwl(0 {vdd} 1n {vdd})
 Vgp1 gp1_src 0 pwl(0 {vdd} 1n {vdd})
 Vgp2 gp2_src 0 pwl(0 {vdd} 1n {vdd})
@@ -38,22 +45,22 @@ Vgn4 gn4_src 0 pwl(0 0 1n 0)
 Vgn5 gn5_src 0 pwl(0 0 1n 0)
 Vgn6 gn6_src 0 pwl(0 0 1n 0)
 Vgn7 gn7_src 0 pwl(0 0 1n 0)
-Rgp0 gp0_src gp0 {rinv/1.5}
-Rgp1 gp1_src gp1 {rinv/1.6}
-Rgp2 gp2_src gp2 {rinv/1.8}
-Rgp3 gp3_src gp3 {rinv/2}
-Rgp4 gp4_src gp4 {rinv/3}
-Rgp5 gp5_src gp5 {rinv/5}
-Rgp6 gp6_src gp6 {rinv/8}
-Rgp7 gp7_src gp7 {rinv/14}
-Rgn0 gn0_src gn0 {rinv/1.5}
-Rgn1 gn1_src gn1 {rinv/1.6}
-Rgn2 gn2_src gn2 {rinv/1.8}
-Rgn3 gn3_src gn3 {rinv/2}
-Rgn4 gn4_src gn4 {rinv/3}
-Rgn5 gn5_src gn5 {rinv/5}
-Rgn6 gn6_src gn6 {rinv/8}
-Rgn7 gn7_src gn7 {rinv/14}
+Rgp0 gp0_src gp0 {rinv/scale0}
+Rgp1 gp1_src gp1 {rinv/scale1}
+Rgp2 gp2_src gp2 {rinv/scale2}
+Rgp3 gp3_src gp3 {rinv/scale3}
+Rgp4 gp4_src gp4 {rinv/scale4}
+Rgp5 gp5_src gp5 {rinv/scale5}
+Rgp6 gp6_src gp6 {rinv/scale6}
+Rgp7 gp7_src gp7 {rinv/scale7}
+Rgn0 gn0_src gn0 {rinv/scale0}
+Rgn1 gn1_src gn1 {rinv/scale1}
+Rgn2 gn2_src gn2 {rinv/scale2}
+Rgn3 gn3_src gn3 {rinv/scale3}
+Rgn4 gn4_src gn4 {rinv/scale4}
+Rgn5 gn5_src gn5 {rinv/scale5}
+Rgn6 gn6_src gn6 {rinv/scale6}
+Rgn7 gn7_src gn7 {rinv/scale7}
 
 XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 qdac_array
 
@@ -68,6 +75,10 @@ XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 
 set num_threads=1
 setplot const
 
+* A variable holds [pwl], because ngspice reads a bracket right after a
+* substituted name as an index into it.
+set pwl = "[pwl]"
+
 * Each code takes a sample to VREFH, a sample to VREFL, then half a sample off,
 * in which the units that leave release their switch-node charge (R_u * C_a is
 * 1.3 ns). One idle sample leads.
@@ -81,9 +92,6 @@ let steps = tsample / tgrid
 * gate waveforms: gp falls at the start of the VREFH sample and rises at the start
 * of the VREFL sample, and gn rises tbbm later (break before make) and falls when
 * the code leaves
-* A variable holds [pwl], because ngspice reads a bracket right after a
-* substituted name as an index into it.
-set pwl = "[pwl]"
 let bit = 0
 while bit < 8
   let weight = 2^bit
@@ -145,19 +153,20 @@ rusage time
 * after it, which holds the turn-off charge of the units that leave
 linearize v(charge)
 let q = v(charge) * 10p
-let qh = vector(16)
-let ql = vector(16)
+let qh = vector(ncodes)
+let ql = vector(ncodes)
 let i = 0
-while i < 16
+while i < ncodes
   let k = (tfirst + i * tcode) / tgrid
   let qh[i] = q[k + steps] - q[k]
   let ql[i] = q[k + 2.5 * steps] - q[k + steps]
   let i = i + 1
 end
 
-* DNL at the eight bit transitions (code 2^b - 1 to 2^b) against the mean LSB
-let lsb_h = (qh[15] - qh[0]) / 255
-let lsb_l = (ql[15] - ql[0]) / 255
+* DNL at the eight bit transitions (code 2^b - 1 to 2^b) against the mean LSB.
+* In the list of codes, 2^b is entry 2b and 2^b - 1 the entry before it (b > 0).
+let lsb_h = (qh[ncodes - 1] - qh[0]) / 255
+let lsb_l = (ql[ncodes - 1] - ql[0]) / 255
 let dnl_h = vector(8)
 let dnl_l = vector(8)
 let b = 0
