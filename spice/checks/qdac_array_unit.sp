@@ -1,4 +1,4 @@
-colqdac array unit: resistance, switch on-resistance, C_a and BB capacitance of the array with BB held at VCM
+colqdac array unit: resistance, switch on-resistance, C_a, BB capacitance and gate-line loads of the array, BB held at VCM
 * signoff sim signoff/qdac_array.toml unit --corner tt (or ss_cold, ff_hot; --schematic for the schematic)
 .option klu
 
@@ -76,5 +76,21 @@ ac lin 1 1.75meg 1.75meg
 let c_a_ff = ($bb_off + imag(i(vbb)) / (2 * pi * 1.75e6)) / 128 * 1e15
 let c_bb_off_pf = $bb_off * 1e12
 print c_a_ff c_bb_off_pf
+alter vgp7 dc = $&logic_high
+
+* load of every gate line on its driver, units off, wiring and gates
+alter vbb ac = 0
+foreach bitname 0 1 2 3 4 5 6 7
+  alter vgp$bitname ac = 1
+  ac lin 1 1.75meg 1.75meg
+  let load = -imag(i(vgp$bitname)) / (2 * pi * 1.75e6) * 1e15
+  echo load_ff_gp$bitname = $&load
+  alter vgp$bitname ac = 0
+  alter vgn$bitname ac = 1
+  ac lin 1 1.75meg 1.75meg
+  let load = -imag(i(vgn$bitname)) / (2 * pi * 1.75e6) * 1e15
+  echo load_ff_gn$bitname = $&load
+  alter vgn$bitname ac = 0
+end
 .endc
 .end
