@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout block-params clean
+.PHONY: all tone test check cosim codes layout layout-png block-params clean
 
 all: codes cosim layout
 
@@ -27,6 +27,12 @@ layout: $(LAYOUT)
 
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
+
+# picture of the drawn array for the documents
+layout-png: doc/qdac_array.png
+
+doc/qdac_array.png: build/layout/qdac_array.gds doc/layout_plot.py
+	$(PYTHON) doc/layout_plot.py $< $@
 
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim
