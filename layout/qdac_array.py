@@ -35,7 +35,7 @@ VREFH_STRAP = (17.0, 18.0)
 BB_LINE = (23.66, 24.06)         # Metal2, north of the bodies
 
 # west straps, one per gate line and supply, and the BB spine on the east
-STRAP_X0, STRAP_PITCH, STRAP_WIDTH = -9.8, 0.7, 0.3
+STRAP_X0, STRAP_PITCH, STRAP_WIDTH = -9.8, 1.2, 0.3
 WEST_STRAPS = ["VSS", "VDD"] + [f"{kind}{bit}" for bit in range(7, -1, -1) for kind in ("gn", "gp")]
 SPINE_X = (COLUMNS * PITCH_X + 13.0, COLUMNS * PITCH_X + 14.0)
 
@@ -54,9 +54,9 @@ def bit_at(row, column):
 
 
 def track(row, kind, bit):
-    """Track index of a gate line in a row: gn on even tracks, gp on odd, bits 3 to 0 in slots 3 to 0."""
+    """Track index of a gate line: gn on tracks 0 to 3 and gp on 4 to 7, by bit in the row of bits 3 to 0."""
     slot = bit if ROW_BITS[row] is None else 3
-    return 2 * slot + (1 if kind == "gp" else 0)
+    return slot + (4 if kind == "gp" else 0)
 
 
 def track_y(index):
