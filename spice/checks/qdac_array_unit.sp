@@ -1,4 +1,4 @@
-colqdac array unit: resistance, switch on-resistance, C_a, BB capacitance and gate-line loads of the array, BB held at VCM
+colqdac array unit: resistance, switch on-resistance, C_a, BB capacitance and gate-line loads, BB held at VCM; gate driver strength
 * signoff sim signoff/qdac_array.toml unit --corner tt (or ss_cold, ff_hot; --schematic for the schematic)
 .option klu
 
@@ -25,6 +25,13 @@ Vgn6 gn6 0 0
 Vgn7 gn7 0 0
 
 XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 qdac_array
+
+* qdac_driver's last inverter at scale 1 into 100 fF, whose switching resistance
+* the array bench divides by each bit's scale
+.include ../qdac_driver.spice
+Vinv inverter_in 0 pulse(0 {vdd} 1n 100p 100p 4n 10n)
+Xinv inverter_in inverter_out VDD 0 qdac_driver_inv wn=0.3u wp=0.6u
+Cinv inverter_out 0 100f
 
 .csparam logic_high={vdd}
 .csparam drop_high={vrefh-vcm}
@@ -92,5 +99,16 @@ foreach bitname 0 1 2 3 4 5 6 7
   echo load_ff_gn$bitname = $&load
   alter vgn$bitname ac = 0
 end
+
+* inverter: 50% delay of each edge as an RC time constant
+let half = logic_high / 2
+set half = "$&half"
+tran 5p 8n
+meas tran input_rise when v(inverter_in) = $half rise = 1
+meas tran output_fall when v(inverter_out) = $half fall = 1
+meas tran input_fall when v(inverter_in) = $half fall = 1
+meas tran output_rise when v(inverter_out) = $half rise = 1
+let inverter_kohm = (output_fall - input_rise + output_rise - input_fall) / 2 / (ln(2) * 100f) / 1k
+print inverter_kohm
 .endc
 .end
