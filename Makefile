@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png-bank block-params tap-ratio hd3-sweep crossed clean
+.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep crossed clean
 
 all: codes cosim layout
 
@@ -31,9 +31,11 @@ layout: $(LAYOUT)
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
 
-# picture of the drawn bank for the docs
-layout-png-bank: build/layout/cbb_bank.gds
-	$(PYTHON) doc/layout_png.py build/layout/cbb_bank.gds doc/cbb_bank.png
+# pictures of the drawn blocks for the docs
+layout-png: doc/qdac_array.png doc/cbb_bank.png
+
+doc/%.png: build/layout/%.gds doc/layout_png.py
+	$(PYTHON) doc/layout_png.py $< $@
 
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim
