@@ -10,9 +10,9 @@ colqdac array: DNL of the charge per sample into BB held at VCM, to VREFH and to
 
 * Each gate line is driven like qdac_driver's last inverter of that bit, which
 * switches like 8.2 kOhm / scale at tt (its 50% delay into 100 fF). The scales
-* are qdac_driver's and must follow it.
+* are qdac_driver's, and tests/test_array_bench.py holds the two equal.
 .param rinv=8.2k
-.param scale0=1.5 scale1=1.6 scale2=1.8 scale3=2 scale4=3 scale5=5 scale6=8 scale7=14
+.param scale0=2.94 scale1=4 scale2=4.94 scale3=4.76 scale4=2.35 scale5=5.12 scale6=10.35 scale7=20.59
 
 * supply and references through their source impedance
 Vvdd vdd_src 0 {vdd}

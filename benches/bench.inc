@@ -7,6 +7,11 @@ Rclk clk_src CLK 1k
 
 X1 VDD 0 VREFH VREFL BB CLK D0 D1 D2 D3 D4 D5 D6 D7 SGN RSTI STBI T0 T1 T2 T3 T4 CMP colqdac
 
+* KLU: with the extracted array's coupling capacitors the default solver is slow. The
+* tone at tt gives the same figures to six digits with either. KLU breaks .noise, so
+* the decks of the core alone (core.inc) keep the default.
+.option klu
+
 * Without a guess the operating point can leave the comparator's output latch
 * half way, and the transient then stops on "timestep too small".
 .nodeset v(cmp)=0 v(x1.xcmp.outb)=1

@@ -7,6 +7,7 @@ simulation stops the bench.
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -80,6 +81,12 @@ def run_deck(name, lines, folder, header, netlist, timeout=3600):
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
         raise BenchError(f"{name}: ngspice failed, see {path.with_suffix('.log')}")
     return log
+
+
+def cpu_seconds():
+    """CPU time of every deck this process has run so far (user and system)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def value(log, name):

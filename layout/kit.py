@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -22,7 +23,16 @@ def _load_pcells():
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+    # The library writes each PCell module, preprocessed, to the temporary folder under a fixed
+    # name and removes it after import, so two scripts that load it at once take each other's
+    # files. Each script gets a temporary folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="colqdac_pcells_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+    finally:
+        os.rmdir(tempfile.tempdir)
+        tempfile.tempdir = None
 
     if db.Library.library_by_name("SG13_dev") is None:
         raise KitError("the kit's PCell library SG13_dev did not register")

@@ -73,15 +73,19 @@ xft STBI ck ckb tq tqn VDD VSS qdac_driver_flop
 xsb sqn sign VDD VSS qdac_driver_inv wn=0.6u wp=0.9u
 xsbn sign signn VDD VSS qdac_driver_inv wn=1.2u wp=1.8u
 
-* bit drivers, final stage scaled to the gate load
-xb0 q0 qn0 sign signn gp0 gn0 VDD VSS qdac_driver_bit scale=1.5 gate=1
-xb1 q1 qn1 sign signn gp1 gn1 VDD VSS qdac_driver_bit scale=1.6 gate=1
-xb2 q2 qn2 sign signn gp2 gn2 VDD VSS qdac_driver_bit scale=1.8 gate=1
-xb3 q3 qn3 sign signn gp3 gn3 VDD VSS qdac_driver_bit scale=2 gate=1
-xb4 q4 qn4 sign signn gp4 gn4 VDD VSS qdac_driver_bit scale=3 gate=1
-xb5 q5 qn5 sign signn gp5 gn5 VDD VSS qdac_driver_bit scale=5 gate=1
-xb6 q6 qn6 sign signn gp6 gn6 VDD VSS qdac_driver_bit scale=8 gate=1.5
-xb7 q7 qn7 sign signn gp7 gn7 VDD VSS qdac_driver_bit scale=14 gate=2
+* bit drivers
+* The last stage is scaled to its gate line as extracted at tt (the larger of gp
+* and gn: 50, 68, 84, 81, 40, 87, 176, 350 fF), one unit of scale for each 17 fF,
+* so every line switches with the same RC and a bit's units turn on and off alike.
+* With lines of unequal RC the array's DNL was 0.8 to 1.0 LSB.
+xb0 q0 qn0 sign signn gp0 gn0 VDD VSS qdac_driver_bit scale=2.94 gate=1
+xb1 q1 qn1 sign signn gp1 gn1 VDD VSS qdac_driver_bit scale=4 gate=1
+xb2 q2 qn2 sign signn gp2 gn2 VDD VSS qdac_driver_bit scale=4.94 gate=1
+xb3 q3 qn3 sign signn gp3 gn3 VDD VSS qdac_driver_bit scale=4.76 gate=1
+xb4 q4 qn4 sign signn gp4 gn4 VDD VSS qdac_driver_bit scale=2.35 gate=1
+xb5 q5 qn5 sign signn gp5 gn5 VDD VSS qdac_driver_bit scale=5.12 gate=1
+xb6 q6 qn6 sign signn gp6 gn6 VDD VSS qdac_driver_bit scale=10.35 gate=1.5
+xb7 q7 qn7 sign signn gp7 gn7 VDD VSS qdac_driver_bit scale=20.59 gate=2
 
 * reset switch and strobe, one stage after the flop's own inverter
 xrst1 rq rstb VDD VSS qdac_driver_inv wn=0.6u wp=0.9u

@@ -1,11 +1,12 @@
 * thr_tap: calibration threshold divider with kickback decap
 
-.subckt thr_tap VREFH VREFL TAP VSS alpha=0.5354
+.subckt thr_tap VREFH VREFL TAP VSS alpha=0.5382
 
 * Tap ratio alpha = (V(TAP) - VREFL)/(VREFH - VREFL), set by the default
-* above. A cal trial at tt, started from the real reset level, put BB at the
-* strobe at 0.6274 V for the target time constant and 4.5 mV lower per trim
-* * step; TAP sits half a step below, at 0.6251 V.
+* above from make tap-ratio. A calibration trial at tt, started from the real
+* reset level, puts BB at the strobe at 0.6264 V for the target time constant
+* and 4.4 mV lower per trim step. The comparator trips 2.5 mV below TAP, so TAP
+* sits at 0.6267 V for a trip half a step below the target point.
 * Two rppd of equal width share 858 um between them, 111 kOhm in all. Their
 * equal end resistances shift the ratio by under 0.01% and track across
 * corners. We keep to two devices because every rppd is an OSDI
