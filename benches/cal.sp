@@ -3,12 +3,13 @@ colqdac cal: start-up calibration with qdac_seq co-simulated by Verilator, R*C e
 .include ../spice/colqdac.spice
 
 * bench pins of the sequencer: changes at falling clock edges through 1 kOhm
-* pre-trim exponential at code 64 in reset from 4.5 T, reset release at 40.5 T, code 64 again from 90.5 T
-Vcodein6 ci6_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {30.5*tsample} {vdd} {30.5*tsample+100p} 0
-+ {90.5*tsample} 0 {90.5*tsample+100p} {vdd})
-Vsignin si_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {30.5*tsample} {vdd} {30.5*tsample+100p} 0
-+ {90.5*tsample} 0 {90.5*tsample+100p} {vdd})
-Vrstn rstn_src 0 pwl(0 0 {40.5*tsample} 0 {40.5*tsample+100p} {vdd})
+* pre-trim exponential at code 64 in reset from 4.5 T, reset release at 26.5 T (done at 70 T),
+* code 64 again from 76.5 T
+Vcodein6 ci6_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {24.5*tsample} {vdd} {24.5*tsample+100p} 0
++ {76.5*tsample} 0 {76.5*tsample+100p} {vdd})
+Vsignin si_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {24.5*tsample} {vdd} {24.5*tsample+100p} 0
++ {76.5*tsample} 0 {76.5*tsample+100p} {vdd})
+Vrstn rstn_src 0 pwl(0 0 {26.5*tsample} 0 {26.5*tsample+100p} {vdd})
 Rcodein6 ci6_src ci6_pin 1k
 Rsignin si_src si_pin 1k
 Rrstn rstn_src rstn_pin 1k
@@ -26,16 +27,17 @@ Rcodein7 ci_low ci7_pin 1k
 .include sequencer.inc
 
 .control
-tran 0.2n 1.76u
+tran 0.5n 1.515625u 0 1n
 
-* tau from three equally spaced points of a settled code-64 exponential, 8 samples apart
+* tau from three equally spaced points of a settled code-64 exponential, 8 samples apart:
+* at 8, 16 and 24 T before the search, and at 80, 88 and 96 T after it
 .include target.ctl
 meas tran pre1 find v(bb) at=125n
 meas tran pre2 find v(bb) at=250n
 meas tran pre3 find v(bb) at=375n
-meas tran post1 find v(bb) at=1.46875u
-meas tran post2 find v(bb) at=1.59375u
-meas tran post3 find v(bb) at=1.71875u
+meas tran post1 find v(bb) at=1.25u
+meas tran post2 find v(bb) at=1.375u
+meas tran post3 find v(bb) at=1.5u
 let tau_pre = 125n / ln((pre2 - pre1) / (pre3 - pre2))
 let tau_post = 125n / ln((post2 - post1) / (post3 - post2))
 let pretrim_error_pct = 100 * (tau_pre / tau_target - 1)
@@ -45,16 +47,16 @@ let rc_error_pct = 100 * (tau_post / tau_target - 1)
 meas tran t_release when v(rstn_pin)=0.6 rise=1
 meas tran t_done when v(done_pin)=0.6 rise=1
 let done_us = (t_done - t_release) * 1e6
-meas tran trim0 find v(t0_seq) at=1.75u
-meas tran trim1 find v(t1_seq) at=1.75u
-meas tran trim2 find v(t2_seq) at=1.75u
-meas tran trim3 find v(t3_seq) at=1.75u
-meas tran trim4 find v(t4_seq) at=1.75u
-meas tran logic_high find v(vdd_src) at=1.75u
+meas tran trim0 find v(t0_seq) at=1.51u
+meas tran trim1 find v(t1_seq) at=1.51u
+meas tran trim2 find v(t2_seq) at=1.51u
+meas tran trim3 find v(t3_seq) at=1.51u
+meas tran trim4 find v(t4_seq) at=1.51u
+meas tran logic_high find v(vdd_src) at=1.51u
 let trim_found = (trim0 + 2 * trim1 + 4 * trim2 + 8 * trim3 + 16 * trim4) / logic_high
 
 * BB held by the reset switch just before the first trial turns the array on
-meas tran t_first_on when v(x1.rst)=0.6 fall=1 from=640n
+meas tran t_first_on when v(x1.rst)=0.6 fall=1 from=415n
 let t_reset_level = t_first_on - 0.2n
 meas tran bb_reset find v(bb) at=$&t_reset_level
 let bb_reset_mv = 1000 * (bb_reset - v(vrefl_src)[0])

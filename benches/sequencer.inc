@@ -31,8 +31,3 @@ Rt1 t1_seq T1 1k
 Rt2 t2_seq T2 1k
 Rt3 t3_seq T3 1k
 Rt4 t4_seq T4 1k
-
-* The comparator resolves about 2 mV per 1% of R*C. With the default trapezoidal
-* integration and reltol its regeneration from such inputs came out wrong, so
-* the calibration integrates with gear at reltol 1e-4.
-.option method=gear reltol=1e-4

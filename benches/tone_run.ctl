@@ -1,3 +1,3 @@
 * 3 reset (or idle) samples, 16 ramp, 32 warm-up and 256 recorded, one spare
-tran 0.5n 4.85u 0 1n
+tran 0.5n 4.85u 0 2n
 .include tone_record.ctl

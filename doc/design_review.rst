@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed. The reviewers worked failing cases by hand and in
 behavioural Python from the kit's model cards, and ran no circuit simulation. Each finding below
-changed the plan. A second reading of the plan later added cases 9 and 10. The last column names
-what in this project exercises the finding; a row, bench or test that is listed as pending in
-``signoff/pending`` does not cover it yet.
+changed the plan. A second reading of the plan later added cases 9 and 10, and a second review, once
+the first cut ran on transistors, added cases 11 to 19. The last column names what in this project
+exercises the finding; a row, bench or test that is listed as pending in ``signoff/pending`` does not
+cover it yet.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,9 @@ what in this project exercises the finding; a row, bench or test that is listed 
    * - 8
      - 255 separate units cost 0.75 s of CPU per sample.
      - high
-     - Each bit is one unit with m = 2^b in the schematic.
-     - CPU time of one tone run, recorded in the datasheet
+     - The first cut had each bit as one unit with m = 2^b. Once drawn, the array lists every unit
+       (case 13), and the cost is held by the levers of case 16.
+     - CPU of each bench, recorded in the datasheet
    * - 9
      - After calibration a long idle at code 0 lets the off steps' floating bottom plates leak to
        0 V. The next tone then swings them to -0.3 V, so their switches conduct in every trough.
@@ -74,13 +76,78 @@ what in this project exercises the finding; a row, bench or test that is listed 
      - In ``cbb_bank`` a PMOS ties an off step's bottom plate to BB and is off while the step is
        on. The plate then follows BB between the references. Keepers to mid-supply were tried first
        and could not be both ten times the switch leakage and light on BB (``doc/failures.rst``).
-     - rows image_from_idle and hd3_from_idle of the project's configuration: the ``tone_idle``
-       bench starts the tone from the operating point of a code-0 idle with the trim held, without
-       a reset, at ff_hot
+     - row bank_plate of ``signoff/cbb_bank.toml`` (an off plate's offset from BB over the whole
+       range), with the planted fault that leaves the keeper out; rows image_from_idle and
+       hd3_from_idle, which the ``tone_idle`` bench runs from a code-0 idle at ff_hot, met with and
+       without the keeper (``doc/failures.rst``)
    * - 10
      - No planned run holds image and HD3 on the extracted array and bank, so coupling in the
        drawn grid could use up the image margin unseen.
      - medium
-     - The tone bench is to run with the extracted array and bank at every corner, with
-       image at -55 dBc and HD3 at -45 dBc, and hd3_stretch is to come from that run.
-     - not built: the layout is pending
+     - The array and the bank are drawn, and ``signoff/colqdac.toml`` names their layouts, so every
+       bench of the whole block runs on the extracted array and bank.
+     - every row of ``signoff/colqdac.toml`` at every corner; hd3_stretch
+   * - 11
+     - HD3 was lowest about 2% of R·C away from the calibration target (-55.1 dBc at the searched
+       trim, -71.7 dBc one step higher), so a -4% residual would leave about 1 dB on caltone_hd3.
+     - high
+     - The ``switching`` deck measures what a unit delivers when it turns on, stays on and turns off,
+       and the reference source resistance. The generator carries those terms, and the
+       calibration target and the generator's C_BB(64) come from one time constant
+       (``doc/calibration.rst``).
+     - ``make hd3-sweep`` (the tone at five trims, recorded in ``doc/calibration.rst``); rows
+       caltone_hd3 and caltone_hd3_mismatch; ``tests/test_codes.py`` for each term by hand
+   * - 12
+     - Four of five seeds calibrated a trim step away from the searched trim, which needs a
+       comparator offset beyond ±2.2 mV. The latch's small devices dominate the offset.
+     - high
+     - The StrongARM has a 100 um² pair and a larger latch, and a self-timed reset keeps its
+       kickback off TAP. Its systematic offset enters the tap ratio (``make tap-ratio``).
+     - rows offset_sigma (30 seeds) and kickback of ``signoff/colqdac.toml``; rc_error_mismatch
+   * - 13
+     - A schematic with bit b as one device with m = 2^b cannot match 765 drawn devices in LVS, and
+       drawn ring dummies match nothing.
+     - high
+     - ``spice/qdac_array.spice`` lists the 255 units and the dummy unit by row and column; the ring
+       dummies carry no resistor recognition layer.
+     - lvs of ``signoff/qdac_array.toml``
+   * - 14
+     - The sequencer and the driver's flops shared the rising edge, and only the co-simulation's
+       modelled 300 ps clock-to-output kept the flops from a hold race.
+     - medium
+     - The sequencer moves to the falling edge, and the flow times the half-period path.
+     - pending: rows flow_setup and flow_hold, and the cal rows with a token output delay
+   * - 15
+     - On the falling edge, a trim change on the edge that asserts bb_rst would reach the bank
+       half a sample before the retimed reset.
+     - medium
+     - trim changes only on a falling edge inside the retimed reset, and the search ends with a
+       closing reset.
+     - pending: the logic bench, which checks every trim change against the retimed reset
+   * - 16
+     - The extracted array adds about 5,000 core-seconds to CI, and a replica of the core in a
+       transient doubles the array's cost.
+     - medium
+     - No replica in any transient, ring dummies that are no devices, one rppd device a unit, and
+       KLU for the whole-block transients, shown to leave the tone's figures unchanged.
+     - CPU of each bench and the CI wall time, recorded in the datasheet
+   * - 17
+     - A gate line drawn over the rppd bodies would inject charge that capacitance-only extraction
+       loses, and a DC DNL would pass any array that is clean in LVS.
+     - medium
+     - No switching net runs over an rppd body or the BB spine, which ``layout/qdac_array.py``
+       checks on its own shapes; the array's row is the DNL of the charge of one sample.
+     - row array_dnl of ``signoff/qdac_array.toml`` (30 seeds); the layout script's check
+   * - 18
+     - caltone ran the calibration and the tone as two ngspice runs, which saw the same mismatch
+       draw only while their netlists began alike.
+     - low
+     - One transient releases the sequencer's reset, calibrates and passes the tone's codes through
+       qdac_seq; .noise follows in a second deck with the trim that it found.
+     - caltone rows
+   * - 19
+     - The tone bench kept a replica of the core in its transient for the trim search.
+     - medium
+     - The tone and tone_idle benches are commands: the search runs on the core alone in its own
+       deck, then the tone transient with that trim at the pins.
+     - CPU of the tone bench, recorded in the datasheet

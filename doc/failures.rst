@@ -38,7 +38,12 @@ With ngspice's default trapezoidal integration and reltol, the StrongARM returne
 constant inputs of +1 mV and -1 mV, and one result held over several strobes. With gear at reltol
 1e-4 it resolves +-0.3 mV correctly. The ``cal`` bench therefore integrates with gear at reltol 1e-4.
 The output latch was also moved behind two equal inverters, so that both latch nodes see the same load
-whatever the stored state.
+whatever the stored state. The resized comparator of this design decides
+correctly at the default settings: its offset comes out within 0.06 mV of the gear result at every
+corner, and 0.694 against 0.698 mV sigma over 30 seeds. Gear at 1e-4 over the one transient of
+``caltone`` did not finish within signoff's 30 minutes on the extracted core, so ``cal`` and
+``caltone`` now run at the default settings, and the cal figures agree with the gear run's to
+0.002% at tt.
 
 Digital nodes of the co-simulation shared names with analog pins
 ----------------------------------------------------------------
@@ -102,5 +107,82 @@ Control variables named like the vectors of an analysis
 
 In the first ``switching`` deck a control variable called ``vrefh`` was read after a transient, whose
 plot holds the node voltage ``vrefh`` as a vector of every time point, so each figure came out as a
-vector. The bank bench met the same with ``frequency`` after ``.ac``. Control variables that live
-across analyses now have names that no node or analysis vector uses (``ref_high``, ``tone_frequency``).
+vector. The bank bench met the same with ``frequency`` after ``.ac``. The decks now read the source
+values directly (``@vvrefh[dc]``) or use names that no node or analysis vector uses
+(``tone_frequency``). Two relatives of this trap cost time in the offset bench: ``let x = a > b`` is
+read as output redirection (``gt`` is the operator), and vectors made after an analysis belong to its
+plot and vanish with ``destroy all``, so vectors that must last are made in the const plot first.
+
+Comparator offset of 5.8 mV sigma
+---------------------------------
+
+The first cut's StrongARM (4/3.5 um pair, 1/0.13 um latch) showed 5.78 mV of offset sigma over 30
+seeds on the new ``offset`` bench, where the plan budgets 1 mV. Its latch NMOS reached the input at
+0.35 mV per mV of their own threshold mismatch. The pair was made 120/0.83 um (about 100 um² each),
+which keeps it near weak inversion with enough gain over a 24/0.35 um latch, and sigma is now 0.70 mV.
+
+Kickback of the large pair held over a sample
+---------------------------------------------
+
+With the large pair, each decision pulls about 320 fC out of TAP, and with a strobe one sample long
+the pair held that charge until the strobe fell while TAP's 27.6 kOhm string drained part of it. TAP
+was then 0.41 mV off at the next strobe at tt and 0.61 mV at ff_hot, against 0.2 mV. A self-timed
+reset now precharges the latch as soon as it has decided, so the charge returns within 2 ns and TAP
+is 0.02 mV off. A first version took the decision flag from NOR(setp, resetp) and fired before the
+latch had split, because both outputs sag to about 0.5 V together, so the flag now compares the two
+outputs with each other.
+
+Array DNL of 1 LSB from gate lines of unequal RC
+------------------------------------------------
+
+On the extracted array, the array bench gave 0.81 to 1.02 LSB of DNL over 30 seeds, with the bit 7
+transition the worst. The driver's last stages had been scaled by guess (1.5 to 14), so the extracted
+gate lines (40 to 350 fF) switched with RC products a factor of three apart, and a bit's units turned
+on and off at other points of their edges than the lower bits'. The last stages are now scaled to
+each line's extracted load (one unit of scale for each 17 fF), and the worst DNL over the same seeds
+is 0.30 LSB. Making the pre-stages follow the same scale loaded the flops and moved bit 7's turn-on
+by up to 0.3 ns, so they are unchanged, and the driver's bit-to-bit skew stays an open item.
+
+The kit's PCell library shares its temporary files between processes
+--------------------------------------------------------------------
+
+Three layout builds started together failed with a missing ``SVaricap_code.py``. On import, the
+kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and
+deletes it afterwards, so two scripts that load the library at once delete each other's files.
+``layout/kit.py`` now gives the library a temporary folder of its own for each process, and six
+builds in parallel pass.
+
+Keeper fault not seen by the tone from idle
+-------------------------------------------
+
+The keeper of the trim bank was planted out of the schematic and layout to be caught by the rows
+image_from_idle and hd3_from_idle at ff_hot, but the tone from idle still gave -60.1 dBc of image and
+-60.0 dBc of HD3 without it. The off bottom plates idle at 0 V and reach -0.24 V at the first trough,
+and their junctions then pump them back up, so the record after the warm-up sees only -0.16 V and
+no distortion. The keeper's own job is measured instead: row bank_plate of ``signoff/cbb_bank.toml``
+holds the offset of an off plate from BB with BB anywhere from VREFL to VREFH (119.5 mV worst at
+ff_hot against 250 mV), and the fault gives 950 mV there. The first cut's comment had the keeper
+holding the plate within 15 mV at VREFL, a figure taken with BB at 0.6 V, where the keeper is on.
+
+First drawing of the array failed DRC
+-------------------------------------
+
+The dummy ring's bare poly bodies failed Sal.c, the 0.12 um² source pads failed M2.d and straps one
+row long failed M3.d. The dummies now carry SalBlock and pSD 0.2 um around the body, the pads and VSS
+landings are larger, and straps are at least 0.6 um long.
+
+Gate lines side by side doubled bit 7's load
+--------------------------------------------
+
+With gp and gn on adjacent tracks, 353 fF of bit 7's 611 fF line load was coupling between the two
+lines of one bit, which switch in opposite directions. The tracks are now four apart and the west
+straps at 1.2 um pitch, and bit 7's lines carry 329 and 350 fF.
+
+Default solver on the extracted netlists
+----------------------------------------
+
+The extracted array adds 4,478 coupling capacitors, and the default sparse solver then spent 121 s
+of a 151 s array run in factorisation. KLU brought that run to 18 s. The tone at tt on the extracted
+core took 744 s of CPU with the default solver and 630 s with KLU, with the same figures to six
+digits, so every transient of the whole block uses KLU. The decks of the core alone keep the default,
+because KLU breaks .noise.
