@@ -89,6 +89,13 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def print_figures(figures):
+    """Print each figure as signoff reads it, then the CPU time of the decks."""
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
 def value(log, name):
     """The last number that a log prints as `name = number`."""
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)

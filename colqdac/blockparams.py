@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import BENCHES, BenchError, deck, environment, run_deck, value
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, value
 from .codes import PARAMETER_NAMES as NAMES
 from .codes import PARAMS
 
@@ -164,8 +164,7 @@ def main(argv=None):
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, number in (figures | found).items():
-        print(f"{name} = {number:.6g}")
+    print_figures(figures | found)
     return 0
 
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, cpu_seconds, deck, environment, run_deck, value
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, value
 from .codes import SEQUENCER_CAPTURE_EDGE
 from .spectrum import PERIOD
 
@@ -33,9 +33,7 @@ def main():
         return 1
     print(f"trim = {trim}")
     print(f"done_us = {done:.6g}")
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print_figures(figures)
     return 0
 
 

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, cpu_seconds, deck, environment, run_deck, search_errors, value
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search_errors, value
 
 RESET_TRIM_LINE = "let trim_code = 16"
 
@@ -52,9 +52,7 @@ def main(argv=None):
     print(f"trim_searched = {searched}")
     print(f"trim_code = {trim}")
     print(f"trim_rc_error_pct = {errors[trim]:.4g}")
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print_figures(figures)
     return 0
 
 
