@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep crossed clean
+.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep crossed results clean
 
 all: codes cosim layout
 
@@ -63,6 +63,10 @@ hd3-sweep: all
 # each block's shortest bench at the crossings of the specification's ranges
 crossed: all
 	$(PYTHON) crossed/run.py -j $(JOBS)
+
+# the datasheet's results table from the folders of the last make check
+results:
+	$(PYTHON) doc/results.py . $$(git rev-parse --short HEAD) doc/results.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -61,4 +61,5 @@ let t_reset_level = t_first_on - 0.2n
 meas tran bb_reset find v(bb) at=$&t_reset_level
 let bb_reset_mv = 1000 * (bb_reset - v(vrefl_src)[0])
 print tau_pre tau_post pretrim_error_pct rc_error_pct done_us trim_found bb_reset_mv
+rusage time
 .endc

@@ -31,4 +31,5 @@ set r_check_text = "$&r_check"
 noise v(chk) ichk lin 1 1meg 1meg
 let rppd_noise_ratio = onoise_spectrum^2 / (4 * 1.380649e-23 * $kelvin * $r_check_text)
 print rppd_noise_ratio
+rusage time
 .endc

@@ -46,5 +46,6 @@ Cout OUT 0 5f
 .include offset_bisect.ctl
 .include offset_kick.ctl
 .include offset_cin.ctl
+rusage time
 .endc
 .end

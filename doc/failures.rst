@@ -157,7 +157,8 @@ Keeper fault not seen by the tone from idle
 
 The keeper of the trim bank was planted out of the schematic and layout to be caught by the rows
 image_from_idle and hd3_from_idle at ff_hot, but the tone from idle still gave -60.1 dBc of image and
--60.0 dBc of HD3 without it. The off bottom plates idle at 0 V and reach -0.24 V at the first trough,
+-60.0 dBc of HD3 without it on the schematic bank, and -59.5 and -61.6 dBc on the extracted array and
+bank (-59.6 and -60.2 dBc with the keepers). The off bottom plates idle at 0 V and reach -0.24 V at the first trough,
 and their junctions then pump them back up, so the record after the warm-up sees only -0.16 V and
 no distortion. The keeper's own job is measured instead: row bank_plate of ``signoff/cbb_bank.toml``
 holds the offset of an off plate from BB with BB anywhere from VREFL to VREFH (119.5 mV worst at

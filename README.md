@@ -62,26 +62,41 @@ Two commands do everything, set-up included:
 
 | command | what it does |
 |---|---|
-| `make tone` | builds the code file and the co-simulation library, then runs the tone bench at the typical corner |
+| `make tone` | builds the code files, the co-simulation library and the layouts, then runs the tone bench at the typical corner |
 | `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the tests |
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models,
-Verilator, Icarus Verilog, Python 3.11 with NumPy and pytest, and the kit in `$PDK_ROOT/ihp-sg13g2`.
-`.ci/run` installs what is missing and runs `make check`. `make block-params` renews the code
-generator's block parameters from the `blockparams` bench at tt, and `python3 doc/plots.py RUN LABEL`
-(which needs matplotlib) redraws the datasheet's plots from a tone run's folder.
+Verilator, Icarus Verilog, Magic, Netgen and KLayout for signoff's layout checks, Python 3.11 with
+NumPy, pytest and the klayout module, and the kit in `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs what
+is missing and runs `make check`.
+
+Design runs that CI does not make, each a make target:
+
+| target | what it runs |
+|---|---|
+| `make layout`, `make layout-png` | the GDS of the array and the bank into `build/layout/`, and their pictures in `doc/` |
+| `make block-params` | the `blockparams` bench at tt, recorded in `colqdac/block_params.toml` for the code generator |
+| `make tap-ratio` | the `tapratio` bench at tt, which prints the threshold tap's ratio |
+| `make hd3-sweep` | the tone at tt with the searched trim and two trim steps either side (`doc/calibration.rst`) |
+| `make crossed` | each block's shortest bench at the crossed corners (`doc/crossed.rst`) |
+
+`python3 doc/plots.py RUN LABEL` (which needs matplotlib) redraws the tone plots from a tone run's
+folder, and `make results` writes the datasheet's results table from the folders of the last
+`make check`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
-| `spice/checks/` | block decks that show sizes and corner figures |
+| `spice/checks/` | the array's unit deck, run as a bench of `signoff/qdac_array.toml` |
+| `layout/` | `core.py`, which draws the array and the bank with the kit's PCells |
 | `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build |
-| `colqdac/` | the code generator, the tone and power measurement, the caltone bench |
+| `colqdac/` | the code generator, the tone and power measurement, the command benches and their block parameters |
 | `benches/` | ngspice decks of the benches |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review and design failures |
-| `tests/` | tests of the code generator, the measurements and the sequencer |
+| `signoff/` | the configurations, the locked limits and the open items |
+| `crossed/` | configurations with the crossed corners, and the script that runs them |
+| `doc/` | datasheet, calibration, design review, design failures and their generators |
+| `tests/` | tests of the code generator, the measurements and the sequencer, and the planted faults |
