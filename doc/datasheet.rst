@@ -5,12 +5,16 @@ colqdac is the I+ half of a resistive charge DAC for a 2.4 GHz transmitter on IH
 64 MS/s sample connects ``code`` binary-weighted rppd units from BB to VREFH (sign high) or VREFL
 (sign low), so BB follows the exponential of that conductance, the load and C_BB for one period.
 The codes come from ``colqdac.codes``, which solves the conductance equation of "Charge-Based CMOS
-Digital RF Transmitters", section 4.2.2, for each sample. At start-up the sequencer trims C_BB until
-the time constant at code 64 with the load is 64.44 ns, which is R_u·C_BB = 5.556 us.
+Digital RF Transmitters", section 4.2.2, for each sample, with the array's own capacitance, the
+charge of the units that switch and the references' source resistance taken from block simulations.
+At start-up the sequencer trims C_BB until the time constant at code 64 with the load is 64.44 ns,
+which is R_u·C_BB = 5.556 us.
 
-Every figure here is from a schematic simulation in ngspice 45 with the kit's models. Nothing has
-been drawn or extracted yet, and the model of errors and noise is not built, so no figure comes from
-the extracted layout or from the model.
+The conductance array and the C_BB bank are drawn (``layout/core.py``) and every figure of the whole
+block below comes from ngspice 45 with the kit's models on their extracted netlists (capacitance
+only), with the driver, reset switch, threshold tap and comparator as schematics and estimated links
+between the blocks. signoff prints such rows as "on the schematic", because part of the circuit
+still is. The model of errors and noise is not built, so no figure comes from it.
 
 Pins
 ----
@@ -57,130 +61,219 @@ Blocks
 
    * - Block
      - Contents
-   * - ``qdac_array``
-     - eight units, bit b with m = 2^b; a unit is a 1.4/0.13 um PMOS to VREFH, a 0.95/0.13 um NMOS
-       to VREFL and an rppd of 0.5 x 215 um to BB, 111 kOhm at tt; switch R_on 2.45 kOhm at ss_cold
+   * - ``qdac_array`` (drawn)
+     - 255 units and a dummy unit in 16 rows of one bit, mirrored about the centre, inside a ring of
+       dummy rppd bodies; a unit is a 1.4/0.13 um PMOS to VREFH, a 0.95/0.13 um NMOS to VREFL and one
+       folded rppd (w 0.5 um, 15 strips of 13.655 um, b = 14) to BB, 111 kOhm at tt
    * - ``qdac_driver``
-     - eleven C2MOS flops on one clock, NOR3/NAND3 break-before-make per bit, final inverters scaled
-       to each bit's gate line
-   * - ``cbb_bank``
-     - 33 pF fixed and steps of 1, 2, 4, 8 and 16 pF of cap_cmim, NMOS bottom-plate switches, a PMOS
-       that ties an off step's bottom plate to BB
+     - eleven C2MOS flops on one clock, NOR3/NAND3 break-before-make for each bit, last inverters
+       scaled to the extracted gate lines (one unit of scale for each 17 fF)
+   * - ``cbb_bank`` (drawn)
+     - 8 x 8 tiles of 1 pF cap_cmim, 33 fixed and steps of 1, 2, 4, 8 and 16 in point symmetry;
+       NMOS bottom-plate switches and PMOS keepers that tie an off step's bottom plate to BB, in a
+       strip on the east side
    * - ``cbb_reset``
      - 88/0.13 um NMOS to VREFL, 17.6 Ohm at ss_cold
    * - ``thr_tap``
-     - two rppd of 2 um width, 111 kOhm, ratio 0.5354 (TAP 0.6251 V), 18 pF decap
+     - two rppd of 2 um width, 111 kOhm, ratio 0.5382 (TAP 0.6267 V), 18 pF decap
    * - ``strongarm``
-     - StrongARM latch with 4/3.5 um input devices, buffered NOR SR latch, no static current
+     - StrongARM latch with a 120/0.83 um input pair and a 24/0.35 um latch, self-timed reset, NOR SR
+       output latch, no static current
    * - ``qdac_seq`` (``rtl/``)
      - five-trial successive-approximation search, done 44 clocks after reset release
+
+Abbreviations used in the netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - cbb
+     - the baseband capacitor C_BB and its trim bank
+   * - thr
+     - threshold (the tap that the comparator compares BB with)
+   * - gp, gn
+     - gate lines of a bit's PMOS switches (to VREFH, on when low) and NMOS switches (to VREFL)
+   * - sw_rRRcCC
+     - switch node of the unit in row RR and column CC of the array
+   * - RSTI, STBI
+     - reset and strobe inputs of the driver, retimed into RST and STB
+   * - C_a
+     - capacitance that an off unit's switch end hangs on BB
+   * - DNL
+     - differential nonlinearity of the charge per sample, in LSB of the mean step
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Checks
+   * - ``qdac_array``
+     - 16 x 16 units of 11.0 x 24.4 um with the dummy ring and straps
+     - 0.095 mm² (limit 0.1)
+     - DRC clean, LVS match of 768 devices and 21 ports
+   * - ``cbb_bank``
+     - 8 x 8 tiles at 27.6 um pitch and the switch strip
+     - 0.054 mm² (limit 0.06)
+     - DRC clean, LVS match
+
+In the array, each row carries only its own bit's gp and gn lines, joined on Metal3 straps on the west
+side, and the BB ends of the units join a Metal2 spine that leaves on the east side, toward the bank.
+No gate line or switch node runs over an rppd body or the BB spine, which ``layout/qdac_array.py``
+checks on its own shapes. The ring's bodies carry no resistor recognition layer, so they are no
+devices. In the bank, the outer ring of tiles is fixed, so every trim tile has the same neighbours.
+
+.. image:: qdac_array.png
+
+.. image:: cbb_bank.png
 
 Results
 -------
 
-The figures below come from one ``signoff run signoff/colqdac.toml`` of the whole configuration
-(``make check``), on the schematic. Worst means the worst over the corners tt, ss_cold and ff_hot, or
-over the five mismatch samples at tt.
+The tables below are generated by ``make results`` from the ``make check`` run of commit e780f0a on a
+clean clone. The whole block ran at tt, ss_cold and ff_hot and on five fixed mismatch seeds at tt,
+with the extracted array and bank; the array's DNL ran on 30 seeds and the comparator's offset on
+30. Every row that has a bench is met; the rows of the model, the sequencer's bench and its flow
+have no bench yet and stand in ``signoff/pending``.
+
+In short: the image is -59.1 dBc at worst (ss_cold) and HD3 -60.2 dBc (ff_hot), -67.5 dBc at tt,
+which also meets the stretch row of -55 dBc after extraction. The noise at 20 MHz is -168.3 dBc/Hz at
+worst (an estimate from .noise) and the power 98.6 uW at tt. The calibration leaves +0.56 to +1.24%
+of R·C error over the corners and +0.45 to +0.67% over the five seeds, from -6.8 to +33.5% before
+the trim, and done rises 0.68 us after reset release. With the calibrated trim the tone gives -59.2
+dBc of image and -64.3 dBc of HD3 at worst. HD3 is lowest at tt because the generator's block
+parameters come from tt and serve every corner. At ff_hot the calibration lands one step above the
+searched trim (21 against 20), and at tt, ss_cold and on every seed on it.
+
+.. include:: results.rst
+
+Block figures
+-------------
+
+Figures of the blocks on their own, each from the named run at tt unless a corner is given.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Mismatch, worst of 5
-   * - fundamental (Vpp)
-     - 0.57 to 0.63
-     - 0.602
-     - 0.601
-     - 0.600
-     - 0.602
-   * - image at F_S - f0 (dBc)
-     - -55
-     - -60.0
-     - -60.0
-     - -60.2
-     - -60.0
-   * - HD3 (dBc)
-     - -45
-     - -55.1
-     - -58.0
-     - -58.5
-     - -54.8
-   * - noise at 20 MHz, estimate from .noise (dBc/Hz)
-     - -148
-     - -168.7
-     - -169.1
-     - -168.4
-     - -168.7
-   * - power (uW)
-     - 300 at tt
-     - 98.9
-     -
-     -
-     -
-   * - trim from the search
-     -
-     - 11
-     - 3
-     - 22
-     - 11
-   * - R·C error after the calibration (%)
-     - ±4
-     - -0.03
-     - -0.28
-     - +0.95
-     - -2.1 to +1.9
-   * - R·C error with the reset trim 16 (%)
-     - printed
-     - +10.0
-     - +31.0
-     - -8.9
-     -
-   * - done after reset release (us)
-     - 2
-     - 0.68
-     - 0.68
-     - 0.68
-     - 0.68
-   * - BB above VREFL during reset (mV)
-     -
-     - 1.5
-     - 1.8
-     - 1.5
-     -
+     - Value
+     - Run (netlist)
+   * - unit resistance to VREFH, to VREFL, mean
+     - 111.47, 110.60, 111.03 kOhm
+     - ``signoff sim signoff/qdac_array.toml unit --corner tt`` (extracted)
+   * - switch on-resistance, PMOS and NMOS
+     - 2.15 and 1.28 kOhm (2.45 and 2.45 kOhm at ss_cold, limit 2.5)
+     - same
+   * - C_a, and C on BB with every unit off
+     - 12.58 fF, 6.23 pF
+     - same
+   * - gate-line loads gp/gn, bits 0 to 7
+     - 50/41, 68/67, 84/83, 60/81, 38/40, 82/87, 165/176, 329/350 fF
+     - same
+   * - array DNL, worst of 30 seeds
+     - 0.30 LSB (bit 7 to VREFL), LSB 46.5 fC to VREFH and 47.9 fC to VREFL
+     - ``make check``, row array_dnl (extracted)
+   * - gate edges after the clock, bits 0 to 7, PMOS on from off
+     - 513, 506, 509, 515, 562, 600, 636, 715 ps
+     - ``signoff sim signoff/qdac_array.toml edges --corner tt`` (extracted array, schematic driver)
+   * - gate edges, NMOS on across a sign change
+     - 710, 704, 710, 717, 828, 906, 956, 1046 ps
+     - same
+   * - bank C at trim 0 and 31, span (tt, ss_cold, ff_hot)
+     - 33.80 and 64.34 pF, 1.903; 37.08 and 70.70 pF, 1.907; 30.52 and 57.97 pF, 1.899
+     - ``make check``, bench bank (extracted)
+   * - bank steps 0 to 4 at tt
+     - 1.001, 2.016, 4.002, 8.070, 15.994 pF, DNL 0.095 LSB
+     - same
+   * - off bottom plate from BB, worst over VREFL to VREFH
+     - 61 mV at tt, 11 mV at ss_cold, 120 mV at ff_hot (limit 250)
+     - same, row bank_plate
+   * - comparator offset at nominal (tt, ss_cold, ff_hot)
+     - -2.52, -1.77, -3.33 mV
+     - ``make check``, bench offset (schematic)
+   * - comparator offset sigma, 30 seeds
+     - 0.698 mV
+     - same, row offset_sigma
+   * - decision on 1 mV, STB to OUT (tt, ss_cold, ff_hot)
+     - 0.93, 1.50, 0.73 ns
+     - same
+   * - comparator input on BB, 0.25 to 0.95 V
+     - 199 to 180 fF
+     - same
+   * - TAP change at the next strobe
+     - 0.025 mV at worst
+     - same, row kickback
+   * - generator's block parameters (G_load/G_u, C_a/C_BB, C_off, C_on, R_src)
+     - 22.55, 2.54e-4, 17.0 fF, 7.4 fF to VREFH and 5.7 fF to VREFL, 10.2 Ohm
+     - ``make block-params`` (extracted array and bank), ``colqdac/block_params.toml``
 
-With the trim that the calibration finds, the tone gives the same image and noise; in the mismatch
-samples its HD3 spreads from -70.4 to -49.4 dBc, because the trimmed R·C error there reaches 2.1%.
-The tone started from a settled code-0 idle without a reset (``tone_idle``) gives -60.2 dBc of image
-and -58.5 dBc of HD3 at ff_hot, the same to four digits as the tone that starts from reset, so the off
-trim steps do not disturb the first tone after an idle. That this bench fails without the bottom-plate
-PMOS of ``cbb_bank`` has not been shown yet; the planted faults are still open.
-
-Block figures from the check decks in ``spice/checks`` (schematic, tt unless named): unit 111 kOhm,
-C_a 12.1 fF, off unit 22.4 fF and on unit 10.3 fF on BB; C_BB bank 33.1 + 0.998·trim pF; reset switch
-10.7 Ohm; StrongARM decision on 1 mV in 0.95 ns (1.6 ns at ss_cold, from the same deck with the corner's
-model sections, supply and temperature). The ``blockparams`` bench gives
-G_load/G_u = 22.4 and C_a/C_BB(64) = 2.44e-4 for the code generator.
-
-.. image:: tone_spectrum.png
-
-.. image:: tone_waveform.png
+The calibration, the tap ratio and the HD3 of the tone against the R·C error are in
+``doc/calibration.rst``, and each block's shortest bench at the crossed corners (ss at 85 °C, ff at
+1.08 V and at -20 °C, typical transistors with the passives' extremes) is in ``doc/crossed.rst``:
+every row held there, and the thinnest is the comparator's offset sigma, 0.98 mV at ff, 85 °C and
+1.08 V against 1 mV.
 
 CPU time
 --------
 
-One tone run (307 samples, 4.85 us) took 352 s on one core at tt in the full run, with eight runs
-side by side on eight cores; a cal run took 257 s and a caltone run 565 s. The whole ``.ci/run``,
-installs, builds, sign-off and tests included, took 1527 s of wall time on eight cores. About 250
-MOSFETs of the driver dominate each step; a machine with two cores would need about four times as
-long.
+The figures below are CPU seconds of one run in the ``make check`` run of commit e780f0a, with
+eight runs side by side on eight cores; command benches print theirs as cpu_s, and decks as
+ngspice's total analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU of one run
+   * - tone (trim search and the tone transient)
+     - 8
+     - 500 s at tt, 479 to 545 s
+   * - caltone (one transient of calibration and tone, then .noise)
+     - 8
+     - 715 s at tt, 694 to 731 s
+   * - cal
+     - 8
+     - 163 to 177 s
+   * - noise
+     - 8
+     - 18 to 63 s
+   * - tone_idle, and the planted keeper fault that reruns it
+     - 2
+     - 400 s, 473 s
+   * - offset
+     - 33
+     - 4 to 6 s
+   * - array
+     - 30
+     - 35 to 40 s
+   * - bank, DRC, LVS and extraction of both blocks
+     - 
+     - under 30 s in all
+
+The whole ``.ci/run`` on a clean clone took 41.9 minutes of wall time (230 minutes of CPU) on eight
+cores, against the plan's 30 minutes, and stands in ``signoff/pending``. The tone meets its budget
+of 600 s at tt. The levers, in the plan's order: no replica of the core in any transient (the trim
+search is its own deck), ring dummies that are no devices, one folded rppd device a unit, the cal
+deck's idle stretches cut (1.76 to 1.52 us, its figures unchanged to 0.002%), and solver settings
+shown to leave the figures alone. KLU took the tone at tt from 744 to 630 s with the same figures to
+six digits; a 2 ns step limit in place of 1 ns gave 600 s in a run where 1 ns runs beside it took
+662 to 682 s, with HD3 0.02 dB and the image 0.01 dB apart; and the calibration decks run at ngspice's default tolerance in place of gear at reltol
+1e-4, which had kept caltone past signoff's 30 minutes (the comparator's offset moves by 0.06 mV at
+most, and the cal figures by 0.002%). A warm-up of 16 samples in place of 32 moved HD3 by 0.5 dB and
+was not taken. A machine with two cores would need about four times as long (an estimate, not run),
+which is over CI's limit of two hours.
 
 Open items
 ----------
 
-``signoff/pending`` lists every row that is not met and every part that is not built yet. The rows of
-the model, the logic bench and the flow have no bench yet, and the layout, its extracted tone runs
-and the four planted faults are not built.
+``signoff/pending`` lists every row that is not met and every part that is not built yet. The model
+of errors and noise, the sequencer's own bench, its reset test and flow, and their two planted faults
+are not built. The driver's bit-to-bit skew is over the plan's 50 ps, and the planted keeper fault is
+a listed miss of the tone from idle, which row bank_plate catches instead.

@@ -26,35 +26,40 @@ CMOS Digital RF Transmitters" (Paro Filho, Craninckx, Wambacq, Ingels), chapters
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/colqdac.toml` of the whole configuration
-(the run of `make check`), on the schematic: no block is drawn yet, so nothing is extracted, and the
-model of errors and noise is not built. Mismatch rows use the kit's mismatch models with five fixed
-seeds at tt. The verdict of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows
-whose benches do not exist yet are listed in `signoff/pending`.
+The conductance array and the C_BB bank are drawn (`layout/core.py`) and pass DRC and LVS in
+`signoff/qdac_array.toml` and `signoff/cbb_bank.toml`. Every figure below comes from the `make check`
+run of commit e780f0a on a clean clone, with the extracted array and bank and the other blocks as
+schematics; the model of errors and noise is not built. Mismatch rows use the kit's mismatch models
+with fixed seeds at tt. The verdicts are SIGNOFF PASS for the array and the bank and SIGNOFF OPEN for
+the whole block, whose open items are listed in `signoff/pending`. Every row is in
+`doc/results.rst`, generated from that run.
 
-| Row | Limit | Figure | At | Status |
+| Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt: fundamental at BB, tt | 0.57 to 0.63 V | 0.602 V | tt | met |
-| function: fundamental at BB, every corner | 0.57 to 0.63 V | 0.600 to 0.602 V | tt, ss_cold, ff_hot | met |
-| image at F_S - f0 | ≤ -55 dBc | -60.0 dBc (worst) | tt | met |
-| image_mismatch | ≤ -55 dBc | -60.0 dBc (worst of 5) | tt | met |
-| hd3 | ≤ -45 dBc | -55.1 dBc (worst; -58.0 at ss_cold, -58.5 at ff_hot) | tt | met |
-| hd3_mismatch | ≤ -45 dBc | -54.8 dBc (worst of 5) | tt | met |
-| noise at 20 MHz, mid-code (estimate from .noise) | ≤ -148 dBc/Hz | -168.4 dBc/Hz (worst) | ff_hot | met |
-| power from VDD, VREFH and VREFL | ≤ 300 uW | 98.9 uW | tt | met |
-| rc_error, R·C after trim | ±4 % | -0.28 to +0.95 % | ss_cold, tt, ff_hot | met |
-| rc_error_mismatch | ±4 % | -2.1 to +1.9 % | tt, 5 samples | met |
-| rc_error_pretrim (printed) | none | -8.9 to +31.0 % | ff_hot, ss_cold | printed |
+| function: fundamental at BB | 0.57 to 0.63 V | 0.601 V | every corner | met |
+| image at F_S - f0 | ≤ -55 dBc | -59.1 dBc | ss_cold | met |
+| image_mismatch | ≤ -55 dBc | -59.3 dBc | 5 seeds | met |
+| hd3 | ≤ -45 dBc | -60.2 dBc (-67.5 at tt) | ff_hot | met |
+| hd3_mismatch | ≤ -45 dBc | -65.9 dBc | 5 seeds | met |
+| noise at 20 MHz, mid-code (estimate from .noise) | ≤ -148 dBc/Hz | -168.3 dBc/Hz | ff_hot | met |
+| power from VDD, VREFH and VREFL | ≤ 300 uW | 98.6 uW | tt | met |
+| rc_error, R·C after trim | ±4 % | +0.56 to +1.24 % | every corner | met |
+| rc_error_mismatch | ±4 % | +0.45 to +0.67 % | 5 seeds | met |
+| rc_error_pretrim (printed) | none | -6.8 to +33.5 % | every corner | printed |
 | done after reset release | ≤ 2 us | 0.68 us | every corner | met |
-| caltone image, HD3, noise, power | as above | -60.0 dBc, -55.1 dBc, -168.4 dBc/Hz, 98.9 uW | worst corner | met |
-| caltone mismatch image, HD3, noise | as above | -60.0 dBc, -49.4 dBc, -168.5 dBc/Hz | tt, 5 samples | met |
-| image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -60.2 dBc, -58.5 dBc | ff_hot | met |
+| caltone image, HD3, noise, power | as above | -59.2 dBc, -64.3 dBc, -168.4 dBc/Hz, 98.4 uW | worst corner | met |
+| caltone mismatch image, HD3, noise | as above | -59.3 dBc, -66.4 dBc, -168.7 dBc/Hz | 5 seeds | met |
+| array_dnl (qdac_array) | ≤ 0.5 LSB | 0.30 LSB | 30 seeds | met |
+| bank_span (cbb_bank) | ≥ 1.667 | 1.899 | ff_hot | met |
+| offset_sigma, kickback (project rows) | 1 mV, 0.2 mV | 0.70 mV, 0.025 mV | 30 seeds, every corner | met |
+| image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -59.6 dBc, -60.2 dBc | ff_hot | met |
 | model_hd3, logic_bench, logic_reset, flow rows | see the limits | no bench yet | | open |
-| hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -55.1 dBc on the schematic | tt | printed |
-| rc_residual_stretch (stretch) | ±1.5 % | -0.28 to +0.95 % | every corner | printed |
+| hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -67.5 dBc | tt | met |
+| rc_residual_stretch (stretch) | ±1.5 % | +0.45 to +1.24 % | every corner and seed | met |
 
-The tone's spectrum at tt, from the same run, is in `doc/tone_spectrum.png`, and the datasheet is
-`doc/datasheet.rst`.
+The tone's spectrum at tt from the same run is `doc/tone_spectrum.png`. The datasheet is
+`doc/datasheet.rst`; the calibration and the HD3 of the tone against the R·C error are in
+`doc/calibration.rst`, and the crossed corners in `doc/crossed.rst`.
 
 ## Use
 
