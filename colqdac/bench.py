@@ -28,6 +28,13 @@ def environment():
         raise BenchError(f"{error} is not set; signoff runs this bench") from None
 
 
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such bench file")
+    return path.read_text().replace("$ROOT", str(ROOT)).split("\n")
+
+
 def expand(path, parents=(), lines=None):
     """The deck's lines with the project's own .include files read in (a deck's title line dropped).
 
@@ -35,9 +42,7 @@ def expand(path, parents=(), lines=None):
     """
     path = Path(path)
     if lines is None:
-        if not path.is_file():
-            raise BenchError(f"{path}: no such bench file")
-        lines = path.read_text().replace("$ROOT", str(ROOT)).split("\n")
+        lines = _read(path)
         if not parents:
             lines = lines[1:]
     out = []
@@ -59,9 +64,7 @@ def deck(path, replace=None):
     replace = (old, new): `old` must stand exactly once, as a whole line, in the deck's own text.
     """
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such bench file")
-    lines = path.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
+    lines = _read(path)[1:]
     if replace:
         old, new = replace
         where = [n for n, line in enumerate(lines) if line.strip() == old]
@@ -105,6 +108,12 @@ def value(log, name):
         return float(found[-1])
     except ValueError:
         raise BenchError(f"{name} = {found[-1]} is not a number") from None
+
+
+def search(folder, header, netlist):
+    """(searched trim, {trim: R*C error in percent}) from the search deck on the core alone."""
+    log = run_deck("search", deck(BENCHES / "search.sp"), folder, header, netlist)
+    return int(value(log, "trim_code")), search_errors(log)
 
 
 def search_errors(log):

@@ -23,8 +23,8 @@ import numpy as np
 from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, value
 from .codes import PARAMETER_NAMES as NAMES
 from .codes import PARAMS
+from .spectrum import PERIOD
 
-PERIOD = 1 / 64e6
 SOURCE = "signoff sim signoff/colqdac.toml blockparams --corner tt"
 AC_NAMES = ("g_unit", "g_load_ratio", "c_bb64", "c_a", "c_a_ratio", "tau_target", "trim_code")
 SAMPLE_NAMES = ("load", "first_high", "steady_high", "off_high", "first_low", "steady_low", "off_low",

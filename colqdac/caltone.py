@@ -20,9 +20,10 @@ def main():
     try:
         folder, header, netlist = environment()
         log = run_deck("caltone", deck(BENCHES / "caltone.sp"), folder, header, netlist)
-        trim = round(value(log, "trim_found"))
-        if not 0 <= trim <= 31 or abs(value(log, "trim_found") - trim) > 0.05:
-            raise BenchError(f"the calibration left trim {value(log, 'trim_found')}")
+        found = value(log, "trim_found")
+        trim = round(found)
+        if not 0 <= trim <= 31 or abs(found - trim) > 0.05:
+            raise BenchError(f"the calibration left trim {found}")
         figures = spectrum.measure(folder, first_edge=(SEQUENCER_CAPTURE_EDGE + 1) * PERIOD)
         noise = run_deck("noise", deck(BENCHES / "noise.sp", (SEARCH_LINE, f"let trim_code = {trim}")),
                          folder, header, netlist)

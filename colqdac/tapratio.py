@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from .bench import BENCHES, BenchError, deck, environment, run_deck, search_errors, value
+from .bench import BENCHES, BenchError, deck, environment, run_deck, search, value
 
 TRIM_LINE = "let trim_code = 16"
 
@@ -47,8 +47,7 @@ def ratio(errors, levels, offset, vrefh, vrefl):
 def main():
     try:
         folder, header, netlist = environment()
-        search = run_deck("search", deck(BENCHES / "search.sp"), folder, header, netlist)
-        searched, errors = int(value(search, "trim_code")), search_errors(search)
+        searched, errors = search(folder, header, netlist)
         if not 1 <= searched <= 30:
             raise BenchError(f"the searched trim {searched} has no neighbour on one side")
         trial = run_deck("tap_trial", deck(BENCHES / "tap_trial.sp", (TRIM_LINE, f"let trim_code = {searched}")),

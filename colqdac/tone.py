@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search_errors, value
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search
 
 RESET_TRIM_LINE = "let trim_code = 16"
 
@@ -25,12 +25,6 @@ def trim_step():
     if step != int(step):
         raise BenchError(f"SIGNOFF_TRIM_STEP = {text} is not a whole number of steps")
     return int(step)
-
-
-def search(folder, header, netlist):
-    """(searched trim, {trim: R*C error in percent}) from the search deck."""
-    log = run_deck("search", deck(BENCHES / "search.sp"), folder, header, netlist)
-    return int(value(log, "trim_code")), search_errors(log)
 
 
 def main(argv=None):

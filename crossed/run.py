@@ -15,6 +15,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+from results import escape, rows  # noqa: E402  signoff's spec/table.md, read as the datasheet reads it
 TABLE = ROOT / "doc" / "crossed.rst"
 
 # (label, folder of the configuration, corner, extra arguments)
@@ -30,33 +33,14 @@ CROSSINGS = (
 BENCHES = (("qdac_array", "array", 5), ("cbb_bank", "bank", 0), ("colqdac", "offset", 30), ("colqdac", "cal", 0))
 
 
-def rows(table_md):
-    """(row, limit, worst, unit, status) of each row of a run's spec/table.md."""
-    found = []
-    for line in Path(table_md).read_text().splitlines()[2:]:
-        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
-        if len(cells) != 8:
-            raise ValueError(f"{table_md}: unreadable line {line!r}")
-        about, limit, worst, unit, _, _, _, status = cells
-        found.append((about, limit, worst, unit, status))
-    if not found:
-        raise ValueError(f"{table_md}: no rows")
-    return found
-
-
 def run(config, bench, samples, corner, extra, out, cores):
     command = ["signoff", "sim", f"{config}", bench, "--corner", corner, "--samples", str(samples),
                "-j", str(cores), "--out", str(out), *extra]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
     if not (out / "spec" / "table.md").is_file():
-        return [("the run did not finish", "", "", "", f"failed (exit {done.returncode})")], command
+        return [("the run did not finish", "", "", "", "", f"failed (exit {done.returncode})")], command
     return rows(out / "spec" / "table.md"), command
-
-
-def escape(text):
-    """Text for a table cell, with reST's substitution bars escaped."""
-    return text.replace("|", "\\|")
 
 
 def render(results):
@@ -72,7 +56,7 @@ def render(results):
              "   :widths: 18 8 40 12 12 10", "",
              "   * - crossing", "     - bench", "     - row", "     - limit", "     - worst", "     - result"]
     for label, bench, found in results:
-        for about, limit, worst, unit, status in found:
+        for about, limit, worst, unit, _, status in found:
             lines += [f"   * - {label}", f"     - {bench}", f"     - {escape(about)}", f"     - {limit} {unit}".rstrip(),
                       f"     - {worst}", f"     - {status}"]
     return "\n".join(lines) + "\n"
@@ -95,7 +79,7 @@ def main(argv=None):
                 found = rows(out / "spec" / "table.md")
             else:
                 found, command = run(f"{folder}/{config}.toml", bench, samples, corner, extra, out, args.j)
-                print(f"{' '.join(command)}: {', '.join(status for *_, status in found)}")
+                print(f"{' '.join(command)}: {', '.join(row[-1] for row in found)}")
             results.append((label, bench, found))
     TABLE.write_text(render(results))
     print(f"wrote {TABLE}")
