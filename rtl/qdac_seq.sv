@@ -4,6 +4,11 @@
 // comparator. A trial bit is kept when the comparator finds BB above the tap.
 // Once the search is over, done is set, trim holds its result and code_in and
 // sign_in pass straight through.
+//
+// Every register changes on the falling edge of clk. qdac_driver retimes code,
+// sign, bb_rst and cmp_en on the rising edge, so they settle half a sample
+// before the driver takes them and hold half a sample after, at any corner.
+// The code engine launches code_in, sign_in and rst_n on the rising edge.
 module qdac_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,8 +42,10 @@ module qdac_seq (
 
     // Trim update
     // The answer for the previous bit is applied together with the new trial
-    // bit in phase 2, because the driver retimes bb_rst by one edge and trim
-    // must change while BB is held in reset.
+    // bit in phase 2. bb_rst, set in phase 0, reaches BB on the next rising
+    // edge and is held there until the rising edge after phase 3, so the
+    // falling edge of phase 2 lies in the middle of the retimed reset. trim
+    // goes to cbb_bank without retiming and must change only there.
     always_comb begin
         next_trim = trim;
         if (stage != 3'd0 && !keep)
@@ -47,7 +54,7 @@ module qdac_seq (
             next_trim = next_trim | (5'd1 << (3'd4 - stage));
     end
 
-    always_ff @(posedge clk) begin
+    always_ff @(negedge clk) begin
         if (!rst_n) begin
             step   <= '0;
             keep   <= 1'b0;
@@ -68,9 +75,10 @@ module qdac_seq (
             step <= step + 6'd1;
 
             // Comparator answer
-            // cmp_en was set two edges ago. One edge goes to the driver's
-            // retiming, one to the comparator decision.
-            if (phase == 3'd1)
+            // cmp_en was set on the last falling edge and strobed the latch on
+            // the rising edge since, half a sample ago; the latch has decided
+            // (1.6 ns at ss_cold) and holds its answer until the next strobe.
+            if (phase == 3'd0)
                 keep <= cmp;
 
             if (phase == 3'd2)

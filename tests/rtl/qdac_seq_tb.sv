@@ -31,26 +31,24 @@ module qdac_seq_tb;
     endtask
 
     // Driver retiming and comparator
-    // The answer is shown only from the falling edge after the retimed strobe
-    // to the next falling edge, and inverted otherwise. A sequencer that reads
-    // cmp on any edge but the intended one therefore finds a wrong trim.
+    // The driver retimes cmp_en on the rising edge, which strobes the latch;
+    // its answer is shown from that edge to the next rising edge, and
+    // inverted otherwise. A sequencer that reads cmp on any falling edge but
+    // the one after the strobe therefore finds a wrong trim.
     int   target = 0;
-    logic strobe = 1'b0;
     logic answer = 1'b0;
     logic window = 1'b0;
 
-    always @(posedge clk) strobe <= cmp_en;
-
-    always @(negedge clk) begin
-        window <= strobe;
-        if (strobe)
+    always @(posedge clk) begin
+        window <= cmp_en;
+        if (cmp_en)
             answer <= (trim <= target);
     end
 
     assign cmp = window ? answer : ~answer;
 
     // Cycle checker
-    // Inputs only change on the falling edge, so values read at the rising
+    // Inputs only change on the rising edge, so values read at the falling
     // edge are the ones the sequencer samples.
     int         edges_high = 0;
     int         reset_run = 0;
@@ -63,7 +61,7 @@ module qdac_seq_tb;
     logic       was_sign_in;
     logic [4:0] last_trim;
 
-    always @(posedge clk) begin
+    always @(negedge clk) begin
         was_rst_n = rst_n;
         was_code_in = code_in;
         was_sign_in = sign_in;
@@ -129,7 +127,7 @@ module qdac_seq_tb;
 
     task automatic cycles(input int count);
         repeat (count) begin
-            @(negedge clk);
+            @(posedge clk);
             code_in = $random(seed);
             sign_in = $random(seed);
         end
@@ -137,7 +135,7 @@ module qdac_seq_tb;
 
     task automatic search(input int goal);
         target = goal;
-        @(negedge clk) rst_n = 1'b0;
+        @(posedge clk) rst_n = 1'b0;
         cycles(3);
         rst_n = 1'b1;
         cycles(RUN_EDGES);
@@ -150,8 +148,9 @@ module qdac_seq_tb;
 
     initial begin
         // Reset state
+        // four rising edges hold three falling edges
         cycles(4);
-        if (clocks_seen != 4)
+        if (clocks_seen != 3)
             fail("clock not running");
 
         // Searches
@@ -165,7 +164,7 @@ module qdac_seq_tb;
 
         // Reset in the middle of a search
         target = 5;
-        @(negedge clk) rst_n = 1'b0;
+        @(posedge clk) rst_n = 1'b0;
         cycles(2);
         rst_n = 1'b1;
         cycles(20);
