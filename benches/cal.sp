@@ -2,14 +2,14 @@ colqdac cal: start-up calibration with qdac_seq co-simulated by Verilator, R*C e
 .include bench.inc
 .include ../spice/colqdac.spice
 
-* bench pins of the sequencer: changes at falling clock edges through 1 kOhm
-* pre-trim exponential at code 64 in reset from 4.5 T, reset release at 26.5 T (done at 70 T),
-* code 64 again from 76.5 T
-Vcodein6 ci6_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {24.5*tsample} {vdd} {24.5*tsample+100p} 0
-+ {76.5*tsample} 0 {76.5*tsample+100p} {vdd})
-Vsignin si_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {24.5*tsample} {vdd} {24.5*tsample+100p} 0
-+ {76.5*tsample} 0 {76.5*tsample+100p} {vdd})
-Vrstn rstn_src 0 pwl(0 0 {26.5*tsample} 0 {26.5*tsample+100p} {vdd})
+* bench pins of the sequencer: the code engine launches them on rising clock edges through 1 kOhm
+* pre-trim exponential at code 64 in reset from 5 T, reset release at 27 T (done at 70.5 T),
+* code 64 again from 77 T
+Vcodein6 ci6_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd} {25*tsample} {vdd} {25*tsample+100p} 0
++ {77*tsample} 0 {77*tsample+100p} {vdd})
+Vsignin si_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd} {25*tsample} {vdd} {25*tsample+100p} 0
++ {77*tsample} 0 {77*tsample+100p} {vdd})
+Vrstn rstn_src 0 pwl(0 0 {27*tsample} 0 {27*tsample+100p} {vdd})
 Rcodein6 ci6_src ci6_pin 1k
 Rsignin si_src si_pin 1k
 Rrstn rstn_src rstn_pin 1k

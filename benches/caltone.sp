@@ -3,8 +3,8 @@ colqdac caltone: reset release, calibration with qdac_seq, then the tone's codes
 .include ../spice/colqdac.spice
 .include ../build/codes/caltone_pwl.inc
 
-* reset release at 4.5 T; the tone's code_in follows the calibration
-Vrstn rstn_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd})
+* reset release on the rising edge at 5 T; the tone's code_in follows the calibration
+Vrstn rstn_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd})
 Rrstn rstn_src rstn_pin 1k
 .include sequencer.inc
 

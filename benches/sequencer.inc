@@ -6,9 +6,9 @@ abin [ci7_pin ci6_pin ci5_pin ci4_pin ci3_pin ci2_pin ci1_pin ci0_pin si_pin CMP
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 adut [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi dcmp drstn dclk]
 + [dspare dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dt4 dt3 dt2 dt1 dt0 dbbrst dcmpen ddone] null seq
-* The outputs change 300 ps after the clock edge, a standard-cell flop's clock
-* to output, which keeps the driver's flops clear of a hold race.
-.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=300p
+* qdac_seq changes its outputs on the falling edge, half a sample away from the driver's
+* rising edge on either side, so the delay is a token 10 ps and the timing does not rest on it.
+.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=10p
 about [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dbbrst dcmpen dt4 dt3 dt2 dt1 dt0 ddone]
 + [d7_src d6_src d5_src d4_src d3_src d2_src d1_src d0_src sgn_src rsti_src stbi_src
 + t4_seq t3_seq t2_seq t1_seq t0_seq done_pin] to_analog

@@ -24,7 +24,7 @@ def main():
         trim = round(found)
         if not 0 <= trim <= 31 or abs(found - trim) > 0.05:
             raise BenchError(f"the calibration left trim {found}")
-        figures = spectrum.measure(folder, first_edge=(SEQUENCER_CAPTURE_EDGE + 1) * PERIOD)
+        figures = spectrum.measure(folder, first_edge=(SEQUENCER_CAPTURE_EDGE + 0.5) * PERIOD)
         noise = run_deck("noise", deck(BENCHES / "noise.sp", (SEARCH_LINE, f"let trim_code = {trim}")),
                          folder, header, netlist)
         figures["psd20m_dbc_hz"] = value(noise, "psd20m_dbc_hz")

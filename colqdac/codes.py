@@ -306,11 +306,11 @@ def tone_codes(design, tone=Tone(), idle=False):
             np.concatenate([resets, np.zeros(len(codes), dtype=int)]), predicted)
 
 
-# The caltone bench releases the sequencer's reset at 4.5 T. The sequencer then runs five trials of
-# 8 samples and a closing reset of 3, and passes code_in through from the edge at 48 T, so the tone's
-# three reset samples fall on the closing reset. Sample k is captured at (45 + k) T and retimed by
-# the driver one edge later.
-SEQUENCER_CAPTURE_EDGE = 45
+# The caltone bench releases the sequencer's reset on the rising edge at 5 T. The sequencer, on the
+# falling edges, then runs five trials of 8 samples and a closing reset of 3, and passes code_in
+# through from the edge at 48.5 T, so the tone's three reset samples fall on the closing reset.
+# Sample k is launched at (45 + k) T, captured at (45.5 + k) T and retimed by the driver at (46 + k) T.
+SEQUENCER_CAPTURE_EDGE = 45.5
 
 PINS = {
     "driver": {"code": "d{bit}", "sign": "sgn", "reset": "rsti"},
@@ -321,8 +321,8 @@ PINS = {
 def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=None, name="tone", pins="driver"):
     """Bench sources for the code pins: each pin changes half a sample before the edge that takes it.
 
-    Sample k is taken by the rising clock edge at first_edge + k * period, by the driver's pins
-    (d0..d7, sgn, rsti) or by the sequencer's (ci0..ci7, si), which have no reset pin.
+    Sample k is taken by the clock edge at first_edge + k * period: a rising edge for the driver's
+    pins (d0..d7, sgn, rsti), a falling edge for the sequencer's (ci0..ci7, si), which have no reset pin.
     """
     if not len(codes) == len(signs) == len(resets):
         raise CodeError("codes, signs and resets differ in length")
