@@ -34,10 +34,13 @@ synth:
 	$(YOSYS) -q -p 'read_slang qdac_seq.sv; synth -top qdac_seq; check -assert'
 
 # The deck loads ./qdac_seq_cosim.so and writes its stimulus file, so it runs
-# inside the build folder.
+# inside the build folder. ngspice exits with 0 whatever the checks found, so
+# the target fails unless the deck prints PASS.
 smoke: $(COSIM_SO)
-	cd $(BUILD) && $(NGSPICE) -b $(CURDIR)/checks/cosim_smoke.sp
+	cd $(BUILD) && $(NGSPICE) -b $(CURDIR)/checks/cosim_smoke.sp > cosim_smoke.log 2>&1; \
+		status=$$?; cat cosim_smoke.log; test $$status -eq 0 && grep -qx PASS cosim_smoke.log
 
 clean:
 	rm -rf $(BUILD)/qdac_seq_cosim_obj_dir $(BUILD)/qdac_seq_cosim.so \
-		$(BUILD)/qdac_seq_cosim.v $(BUILD)/qdac_seq_cosim.log $(BUILD)/cosim_smoke.vec
+		$(BUILD)/qdac_seq_cosim.v $(BUILD)/qdac_seq_cosim.log $(BUILD)/cosim_smoke.vec \
+		$(BUILD)/cosim_smoke.log

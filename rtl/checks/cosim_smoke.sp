@@ -25,10 +25,13 @@ abridge [rstn cmp q7 q6 q5 q4 q3 q2 q1 q0 sign t4 t3 t2 t1 t0 bbrst cmpen done]
 set noaskquit
 
 * Stimulus vectors
-* Rising clock edges fall on odd half periods, so edge r (from 1) is at
-* (r - 0.5) T. rst_n rises at 4 T, which makes edge 5 the first one of the
-* search. cmp is high for one cycle around the sampling edge of every kept
-* bit of trim 22 (10110), so an answer read on the wrong edge is lost.
+* Rising clock edges fall on odd half periods, (r - 0.5) T for edge r from 1,
+* and every input changes on one of them, as the code engine launches it.
+* rst_n rises with the rising edge at 3.5 T, so the falling edge at 4 T is
+* the first one of the search. Trial n strobes on the rising edge at
+* (11.5 + 8 n) T and the sequencer reads the answer on the falling edge half a
+* period later. cmp is high from that strobe to the next rising edge for every
+* kept bit of trim 22 (10110), so an answer read on another edge is lost.
 let period_ps = 15625
 let target = 22
 let half = 0
@@ -42,13 +45,13 @@ while half < 112
     set clk = "1s"
   end
   set rstn = "1s"
-  if half < 8
+  if half < 7
     set rstn = "0s"
   end
   set cmp = "0s"
-  if half >= 26
-    let trial = floor((half - 26) / 16)
-    if (half - 26) % 16 < 2
+  if half >= 23
+    let trial = floor((half - 23) / 16)
+    if (half - 23) % 16 < 2
       if trial < 5
         if floor(target / 2^(4 - trial)) % 2 = 1
           set cmp = "1s"
@@ -57,7 +60,7 @@ while half < 112
     end
   end
   set inputs = "1s 0s 1s 0s 0s 1s 0s 1s 1s"
-  if half >= 104
+  if half >= 103
     set inputs = "0s 0s 1s 1s 1s 1s 0s 0s 0s"
   end
   echo "$&ps$unit $inputs $cmp $rstn $clk" >> cosim_smoke.vec
@@ -66,25 +69,25 @@ end
 
 tran 1.953125n 875n
 meas tran t_done when v(v_done)=0.5 rise=1
-let first_edge = 4.5 * period_ps * 1e-12
-let done_ns = (t_done - first_edge) * 1e9
+let release = 3.5 * period_ps * 1e-12
+let done_ns = (t_done - release) * 1e9
 set done_text = "$&done_ns"
 linearize v_rstn v_bbrst v_cmpen v_cmp v_sign v_done v_q7 v_q6 v_q5 v_q4 v_q3 v_q2 v_q1 v_q0 v_t4 v_t3 v_t2 v_t1 v_t0
 
 * Cycle table
-* Outputs are read a quarter period after each rising edge.
+* Outputs are read a quarter period after each falling edge. Edge e (from 1)
+* is the falling edge at (3 + e) T, the e-th one after reset release.
 let failures = 0
 let done_edge = 0
 let bb_runs = 0
 let strobes = 0
 let trim_previous = 16
 let bb_previous = 0
-let bb_before = 0
 let cmpen_previous = 0
 echo "edge rst_n bb_rst code sign cmp_en cmp trim done"
 let edge = 1
 while edge <= 50
-  let index = 8 * (edge + 4) - 2
+  let index = 8 * (edge + 3) + 2
   let rstn_now = v_rstn[$&index]
   let bb_now = v_bbrst[$&index]
   let cmpen_now = v_cmpen[$&index]
@@ -98,6 +101,10 @@ while edge <= 50
   if done_now > 0.5
     if done_edge = 0
       let done_edge = edge
+      if code_now <> 165 | sign_now < 0.5
+        echo "FAIL: code $&code_now sign $&sign_now on the done edge, expected code_in 165 and sign_in 1"
+        let failures = failures + 1
+      end
     end
   end
   if bb_now > 0.5
@@ -110,14 +117,15 @@ while edge <= 50
       let strobes = strobes + 1
     end
   end
+
+  * the driver retimed bb_rst from the edge before, so it holds BB now
   if trim_now <> trim_previous
-    if bb_now < 0.5 | bb_before < 0.5
-      echo "FAIL: trim changed outside the third cycle of a bb_rst run on edge $&edge"
+    if bb_previous < 0.5
+      echo "FAIL: trim changed on edge $&edge outside the retimed bb_rst"
       let failures = failures + 1
     end
   end
 
-  let bb_before = bb_previous
   let bb_previous = bb_now
   let cmpen_previous = cmpen_now
   let trim_previous = trim_now
@@ -125,7 +133,7 @@ while edge <= 50
 end
 
 * Checks
-echo "done on edge $&done_edge, $done_text ns after the first edge"
+echo "done on edge $&done_edge, $done_text ns after reset release"
 echo "trim $&trim_now, bb_rst runs $&bb_runs, strobes $&strobes, code after done $&code_now"
 if done_edge <> 44
   echo "FAIL: done on edge $&done_edge, expected 44"
