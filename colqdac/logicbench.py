@@ -1,9 +1,4 @@
-"""The logic bench: qdac_seq around an analog model of the calibration trial, and its reset test.
-
-Both run in Icarus, which keeps unknown bits apart from 0 and 1, so an output that a reset leaves
-unknown is seen. The model's numbers (the bank's C_BB at every trim, the reset level, TAP and the
-comparator's offset) are one TrialModel, written into the bench as an include file for each run.
-"""
+"""The logic bench: qdac_seq in Icarus around an analog model of the calibration trial, and its reset test."""
 
 import argparse
 import dataclasses
@@ -283,8 +278,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.out or os.environ.get("SIGNOFF_DIR")
     try:
-        with tempfile.TemporaryDirectory(prefix="logicbench_") as scratch:
-            failures, unknowns, lines = run(Path(folder or scratch), Path(args.sequencer))
+        if folder:
+            failures, unknowns, lines = run(folder, Path(args.sequencer))
+        else:
+            with tempfile.TemporaryDirectory(prefix="logicbench_") as scratch:
+                failures, unknowns, lines = run(scratch, Path(args.sequencer))
     except LogicBenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -31,7 +31,7 @@ def patched(tmp_path, patch):
     shutil.copy(logicbench.SEQUENCER, tmp_path / "rtl" / "qdac_seq.sv")
     text = patch.read_text()
     assert text.lower().startswith("deliberate test bug")
-    subprocess.run(["patch", "-p1", "-s"], input=text, text=True, cwd=tmp_path, check=True)
+    subprocess.run(["git", "apply", "-"], input=text, text=True, cwd=tmp_path, check=True)
     return tmp_path / "rtl" / "qdac_seq.sv"
 
 
