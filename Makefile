@@ -68,6 +68,11 @@ crossed: all
 results:
 	$(PYTHON) doc/results.py . $$(git rev-parse --short HEAD) doc/results.rst
 
+# qdac_seq through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) -m colqdac.flow
+
 test:
 	$(PYTHON) -m pytest -q tests
 
