@@ -2,12 +2,15 @@
 
 Sample k connects the n_k units of its code to the reference of its sign for one period T_S:
 
-    dV_k  = [N_off C_off (V_ref' - V) + N_off Q_inj - N_on C_on (V_ref - V)] / C_k   units that change state
+    dV_k  = sum over bits b of                                                       units that change state
+            [N_b,off ((C_off + g d_b,off) (V_ref' - V) + Q_inj) - N_b,on (C_on + g d_b,on) (V_ref - V)] / C_k
     G_k   = S_k / (1 + R_src S_k),  S_k = sum of g_i over the units that are on        through the source
     C_k   = C_BB(trim) + (64 - n_k) C_a                                                 off units hang C_a on BB
     V_th  = (G_k V_ref + G_load V_CM) / (G_k + G_load)
     V(t)  = V_th + (V[k-1] + dV_k - V_th) exp(-(G_k + G_load) t / C_k)
 
+C_on and C_off come from bit 6 (code 64), and d_b is how much later bit b's gate moves than bit 6's,
+so a unit that turns on late misses g d_b (V_ref - V) more and one that turns off late delivers it.
 Every unit has its own conductance g_i = g_unit (1 + sigma_u x_i), one draw x_i for both references
 (the rppd sets most of it). The calibration trial holds BB at V_reset, charges it with code 64 to
 VREFH for four samples and keeps a trim bit while BB > TAP + V_os. Thermal noise is that of the
@@ -42,6 +45,7 @@ PARAMETER_DIR = Path(__file__).with_name("model_params")
 SCALARS = ("vdd", "vrefh", "vrefl", "vcm", "g_unit_high", "g_unit_low", "r_source_high", "r_source_low",
            "g_load", "c_a", "c_on_high", "c_on_low", "c_off_high", "c_off_low", "q_inject_high",
            "q_inject_low", "tau_target", "tap", "v_reset", "offset", "offset_sigma", "unit_sigma")
+EDGES = ("edge_on_high", "edge_off_high", "edge_on_low", "edge_off_low")
 POSITIVE = ("vdd", "vrefh", "vcm", "g_unit_high", "g_unit_low", "g_load", "tau_target", "tap")
 NOT_NEGATIVE = ("vrefl", "r_source_high", "r_source_low", "c_a", "c_on_high", "c_on_low", "c_off_high",
                 "c_off_low", "offset_sigma", "unit_sigma")
@@ -78,6 +82,10 @@ class Parameters:
     offset_sigma: float
     unit_sigma: float
     c_bb: tuple
+    edge_on_high: tuple  # each bit's gate edge after the clock, s
+    edge_off_high: tuple
+    edge_on_low: tuple
+    edge_off_low: tuple
 
     def __post_init__(self):
         for name in SCALARS:
@@ -93,6 +101,10 @@ class Parameters:
         if len(self.c_bb) != TRIMS or not all(isinstance(c, (int, float)) and math.isfinite(c) and c > 0
                                               for c in self.c_bb):
             raise ModelError(f"c_bb must hold {TRIMS} positive capacitances")
+        for name in EDGES:
+            edges = getattr(self, name)
+            if len(edges) != BITS or not all(isinstance(t, (int, float)) and 0 < t < PERIOD / 2 for t in edges):
+                raise ModelError(f"{name} must hold {BITS} edge times within half a sample")
         if not self.vrefl < self.v_reset < self.vcm < self.vrefh:
             raise ModelError("the levels must lie VREFL < V_reset < VCM < VREFH")
 
@@ -102,6 +114,11 @@ class Parameters:
     def side(self, name, sign):
         return getattr(self, f"{name}_{'high' if sign else 'low'}")
 
+    def lateness(self, edge, sign):
+        """How much later each bit's gate moves than bit 6's, whose charge C_on and C_off hold."""
+        edges = self.side(f"edge_{edge}", sign)
+        return np.array(edges) - edges[TRIAL_CODE.bit_length() - 1]
+
 
 def load(path):
     """Parameters from a model_params.toml; a missing, extra-garbled or non-numeric key fails."""
@@ -109,11 +126,12 @@ def load(path):
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ModelError(f"{path}: unreadable ({error})") from None
-    missing = [name for name in (*SCALARS, "c_bb") if name not in table]
+    missing = [name for name in (*SCALARS, "c_bb", *EDGES) if name not in table]
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")
     values = {name: table[name] for name in SCALARS}
-    values["c_bb"] = tuple(table["c_bb"]) if isinstance(table["c_bb"], list) else table["c_bb"]
+    for name in ("c_bb", *EDGES):
+        values[name] = tuple(table[name]) if isinstance(table[name], list) else table[name]
     try:
         return Parameters(**values)
     except (ModelError, TypeError) as error:
@@ -176,8 +194,16 @@ def switching_step(circuit, v_bb, previous, code, sign):
     old_code, old_sign = previous
     stay = old_code & code if old_sign == sign else 0
     leaving, entering = old_code & ~stay & UNITS, code & ~stay & UNITS
-    charge = leaving * (p.side("c_off", old_sign) * (p.reference(old_sign) - v_bb) + p.side("q_inject", old_sign))
-    charge -= entering * p.side("c_on", sign) * (p.reference(sign) - v_bb)
+    late_off, late_on = p.lateness("off", old_sign), p.lateness("on", sign)
+    charge = 0.0
+    for bit in range(BITS):
+        units = 2**bit
+        if leaving >> bit & 1:
+            c_off = p.side("c_off", old_sign) + p.side("g_unit", old_sign) * late_off[bit]
+            charge += units * (c_off * (p.reference(old_sign) - v_bb) + p.side("q_inject", old_sign))
+        if entering >> bit & 1:
+            c_on = p.side("c_on", sign) + p.side("g_unit", sign) * late_on[bit]
+            charge -= units * c_on * (p.reference(sign) - v_bb)
     return charge / circuit.capacitance(code)
 
 

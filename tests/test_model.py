@@ -21,6 +21,7 @@ def bare(params, **changes):
     """The case's parameters without source resistance and switching charge."""
     zero = dict(r_source_high=0.0, r_source_low=0.0, c_a=0.0, c_on_high=0.0, c_on_low=0.0, c_off_high=0.0,
                 c_off_low=0.0, q_inject_high=0.0, q_inject_low=0.0, offset=0.0, unit_sigma=0.0)
+    zero |= {name: (5e-10,) * 8 for name in model.EDGES}
     return dataclasses.replace(params, **(zero | changes))
 
 
@@ -57,6 +58,22 @@ def test_turn_off_charge_pushes_toward_the_old_reference(params):
     circuit = model.Circuit.nominal(bare(params, c_off_high=20e-15), 11)
     step = model.switching_step(circuit, 0.6, (128, 1), 0, 0)
     assert step == pytest.approx(128 * 20e-15 * 0.35 / circuit.capacitance(0), rel=1e-9)
+
+
+def test_a_late_gate_misses_charge_as_it_turns_on(params):
+    late = (5e-10,) * 7 + (6e-10,)
+    early = bare(params, c_on_high=7e-15)
+    circuit = model.Circuit.nominal(bare(params, c_on_high=7e-15, edge_on_high=late), 11)
+    base = model.switching_step(model.Circuit.nominal(early, 11), 0.5, (0, 0), 128, 1)
+    step = model.switching_step(circuit, 0.5, (0, 0), 128, 1)
+    extra = -128 * params.g_unit_high * 100e-12 * 0.45 / circuit.capacitance(128)
+    assert step - base == pytest.approx(extra, rel=1e-9)
+    assert base == pytest.approx(-128 * 7e-15 * 0.45 / circuit.capacitance(128), rel=1e-9)
+
+
+def test_edges_out_of_the_sample_fail(params):
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(params, edge_off_low=(5e-10,) * 7 + (9e-9,))
 
 
 # Noise
@@ -155,6 +172,8 @@ def test_missing_file_fails(tmp_path):
     lambda text: text.replace("c_bb = [3.8225e-11, ", "c_bb = ["),
     lambda text: text.replace("vcm = 0.6", "vcm = 0.6 ="),
     lambda text: text.replace("v_reset = 0.2512", "v_reset = 0.7"),
+    lambda text: text.replace("edge_on_low = [7.24e-10, ", "edge_on_low = ["),
+    lambda text: text.replace("edge_off_high", "edge_of_high"),
 ])
 def test_garbled_file_fails(tmp_path, change):
     path = tmp_path / "params.toml"
