@@ -9,6 +9,7 @@ recorded by `make model-params`), writes a reStructuredText table for the datash
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,19 @@ def corner_name(path):
     return Path(path).stem
 
 
+def trim_of(args):
+    """The trim given, or else the one that the corner's search found, recorded with the parameters."""
+    if args.trim is not None:
+        return args.trim
+    try:
+        trim = tomllib.loads(Path(args.params).read_text())["trim"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise RecordError(f"{args.params}: no searched trim ({error})") from None
+    if not isinstance(trim, int) or not 0 <= trim < model.TRIMS:
+        raise RecordError(f"{args.params}: trim {trim!r} is not a trim code")
+    return trim
+
+
 # HD3 and image against R*C error
 
 def transistor_points(path):
@@ -76,6 +90,7 @@ def transistor_points(path):
 
 def sweep(args):
     params = model.load(args.params)
+    args.trim = trim_of(args)
     circuit = model.Circuit.nominal(params, args.trim)
     errors = np.round(np.concatenate([np.arange(-25, -5, 2.5), np.arange(-5, 5.01, 0.5), np.arange(7.5, 25.1, 2.5)]), 2)
     rows = [(error, model.tone(at_error(circuit, error / 100))) for error in errors]
@@ -195,6 +210,7 @@ def record_wave(circuit, design, tones, samples, warmup=64, ramp=16):
 
 def twotone(args):
     params = model.load(args.params)
+    args.trim = trim_of(args)
     circuit = model.Circuit.nominal(params, args.trim)
     design = generator.load_design()
     samples, bins = 4096, (96, 128)
@@ -235,6 +251,7 @@ def floor_psd(wave, carrier_bin, samples, exclude):
 
 def floor(args):
     params = model.load(args.params)
+    args.trim = trim_of(args)
     circuit = model.Circuit.nominal(params, args.trim)
     design = generator.load_design()
     samples, cycles, amplitude = 8192, 223, 0.3
@@ -284,7 +301,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("sweep", help="HD3 and image against R*C error, with the transistor points")
     one.add_argument("params")
-    one.add_argument("--trim", type=int, required=True)
+    one.add_argument("--trim", type=int, help="trim code; the searched one by default")
     one.add_argument("--transistor", required=True, help="the generated table of the transistor sweep")
     one.set_defaults(run=sweep)
     many = commands.add_parser("residual", help="calibration residual over mismatch draws at each corner")
@@ -297,7 +314,7 @@ def main(argv=None):
     for name, run in (("twotone", twotone), ("floor", floor)):
         spectrum = commands.add_parser(name)
         spectrum.add_argument("params")
-        spectrum.add_argument("--trim", type=int, required=True)
+        spectrum.add_argument("--trim", type=int, help="trim code; the searched one by default")
         spectrum.set_defaults(run=run)
         if name == "floor":
             spectrum.add_argument("--temp", type=float, default=27.0)
