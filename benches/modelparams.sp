@@ -26,9 +26,12 @@ Xcore VDD 0 VREFH VREFL BB VDD VDD VDD VDD VDD VDD gp6 gp7 0 0 0 0 0 0 0 0
 set num_threads=1
 .include supply.ctl
 echo "levels vdd $&@vvdd[dc] vrefh $&@vvrefh[dc] vrefl $&@vvrefl[dc] vcm $&@vvcm[dc]"
-.include search.ctl
 
-* admittance at code 64 for every trim
+* the trim search of search.ctl, printing C_BB and G at code 64 for every trim
+.include target.ctl
+print tau_target
+let trim_code = 0
+let trim_error = 1
 let trial = 0
 while trial < 32
   let core_trim = trial
@@ -37,10 +40,17 @@ while trial < 32
   let admittance = 1 / v(bb)
   let c_now = imag(admittance) / (2 * pi * 1e6)
   let g_now = real(admittance)
+  let error_pct = 100 * (c_now / g_now / tau_target - 1)
   echo "trim $&trial c_bb $&c_now g $&g_now"
+  echo "trial $&trial rc_error_pct $&error_pct"
+  if abs(error_pct) < 100 * trim_error
+    let trim_error = abs(error_pct) / 100
+    let trim_code = trial
+  end
   destroy all
   let trial = trial + 1
 end
+print trim_code
 
 * searched trim, code 0, reset closed
 let core_trim = trim_code

@@ -1,7 +1,7 @@
 """Parameters of the model of errors and noise, from block simulations at one corner.
 
-- modelparams: the core's trim search, C_BB at code 64 for every trim by .ac, TAP, and the level at
-  which cbb_reset holds BB against the load, at the searched trim;
+- modelparams: the core's trim search as search.ctl runs it, with C_BB at code 64 printed for every
+  trim, then TAP and the level at which cbb_reset holds BB against the load, at the searched trim;
 - blockparams and switching (colqdac.blockparams), at that trim: G_u and R_src to each reference
   with BB held near VCM, C_a, G_load, and C_on, C_off and Q_inject of a switching unit;
 - offset, its bisection alone: the comparator's trip point with the corner's models, and with its
@@ -65,27 +65,31 @@ def core_figures(log):
     if not all(0 < low < high for low, high in zip(c_bb, c_bb[1:])):
         raise BenchError("C_BB does not rise with the trim code")
 
-    # the search's own trials must agree with its choice
+    # the search's trials must follow from the table, and its choice from the trials
+    tau_target = _value(log, "tau_target")
     errors = search_errors(log)
-    trim = value(log, "trim_code")
+    for code, (capacitance, conductance) in table.items():
+        if abs(100 * (capacitance / conductance / tau_target - 1) - errors[code]) > 2e-3:
+            raise BenchError(f"trim {code}: the search's R*C error does not follow from C_BB and G")
+    trim = _value(log, "trim_code")
     if trim != int(trim) or not 0 <= trim < TRIMS:
         raise BenchError(f"the searched trim {trim} is not a trim code")
     nearest = min(errors, key=lambda code: abs(errors[code]))
     if nearest != int(trim):
         raise BenchError(f"the search chose trim {int(trim)}, but trim {nearest} lies nearest the target")
     figures |= {"c_bb": c_bb, "g_code64": [table[code][1] for code in range(TRIMS)], "trim": int(trim),
-                "search_errors": errors, "v_reset": value(log, "v_reset"), "tap": value(log, "tap")}
+                "search_errors": errors, "v_reset": _value(log, "v_reset"), "tap": _value(log, "tap")}
     return figures
 
 
 def ac_figures(log):
     """G_u, G_load/G_u, C_BB(64), C_a and the target of the blockparams deck, with the trim it ran at."""
-    return {name: value(log, name) for name in blockparams.AC_NAMES}
+    return {name: _value(log, name) for name in blockparams.AC_NAMES}
 
 
 def offset_volts(log):
     """The trip point INP - TAP that the offset bisection printed, in volts."""
-    return value(log, "offset_mv") / 1000
+    return _value(log, "offset_mv") / 1000
 
 
 def unit_conductances(log):
@@ -107,6 +111,13 @@ def unit_conductances(log):
     if not (np.all(high > 0) and np.all(low > 0)):
         raise BenchError("a unit conducts no current from a reference")
     return high, low
+
+
+def _value(log, name):
+    number = value(log, name)
+    if not math.isfinite(number):
+        raise BenchError(f"{name} = {number} is not finite")
+    return number
 
 
 def _numbers(words, what):

@@ -16,7 +16,7 @@ def case(name):
 # deck printouts
 
 def test_core_figures_of_a_known_run():
-    # C_BB = 40 pF + 1 pF a trim step, G = 771.7 uS at code 64: trim 10 is 0.56 % long, trim 9 1.45 % short
+    # C_BB = 40 pF + 1 pF a trim step, G = 771.6 uS + 0.01 uS a step: trim 10 is 0.55 % long, trim 9 1.46 % short
     found = modelparams.core_figures(case("modelparams_core.log"))
     assert (found["vdd"], found["vrefh"], found["vrefl"], found["vcm"]) == (1.08, 0.95, 0.25, 0.6)
     assert found["c_bb"][0] == pytest.approx(40e-12, rel=1e-9)
@@ -24,7 +24,7 @@ def test_core_figures_of_a_known_run():
     assert found["c_bb"][31] == pytest.approx(71e-12, rel=1e-9)
     assert found["g_code64"][10] == pytest.approx(771.7e-6, rel=1e-9)
     assert found["trim"] == 10
-    assert found["search_errors"][9] == pytest.approx(-1.45188)
+    assert found["search_errors"][9] == pytest.approx(-1.46338)
     assert found["v_reset"] == pytest.approx(0.2518)
     assert found["tap"] == pytest.approx(0.627)
 
@@ -38,8 +38,10 @@ def test_core_figures_of_a_known_run():
     ("trim_code = 1.0000000000e+01", "trim_code = 9"),  # not the trim nearest the target
     ("trim_code = 1.0000000000e+01", "trim_code = 10.5"),
     ("tap = 6.27", "tip = 6.27"),
-    ("v_reset = 2.518", "v_reset = nan"),
+    ("v_reset = 2.5180000000e-01", "v_reset = nan"),
     ("trial 20 rc_error_pct", "trial 2O rc_error_pct"),
+    ("trial 20 rc_error_pct", "trial 21 rc_error_pct"),  # trials out of step with the table
+    ("tau_target = 6.444", "tau_target = 6.544"),
 ])
 def test_garbled_core_runs_fail(change):
     text = case("modelparams_core.log")
@@ -69,7 +71,7 @@ def test_offset_of_a_known_run_keeps_its_sign():
     assert modelparams.offset_volts(case("offset.log").replace("= -2.92", "= 2.92")) == pytest.approx(2.924144603e-3)
 
 
-@pytest.mark.parametrize("text", ["", "resolution_mv = 3.1e-02\n", "offset_mv = -2.9x\n"])
+@pytest.mark.parametrize("text", ["", "resolution_mv = 3.1e-02\n", "offset_mv = -2.9x\n", "offset_mv = nan\n"])
 def test_missing_or_garbled_offset_fails(text):
     with pytest.raises(bench.BenchError):
         modelparams.offset_volts(text)
