@@ -75,6 +75,7 @@ colqdac/model_params/%.toml:
 
 # long records of the model: HD3 against R*C error, calibration residual, two tones, out-of-band floor
 model-records:
+	$(PYTHON) -m colqdac.records parameters $(MODEL_PARAMS) --table doc/model_params.rst
 	$(PYTHON) -m colqdac.records sweep colqdac/model_params/tt.toml --transistor doc/hd3_sweep_extracted.rst \
 	  --table doc/model_sweep.rst --png doc/model_sweep.png
 	$(PYTHON) -m colqdac.records residual $(MODEL_PARAMS) --nominal colqdac/model_params/tt.toml --draws 1000 \

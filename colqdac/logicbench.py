@@ -13,12 +13,15 @@ from pathlib import Path
 
 from .bench import cpu_seconds
 from .codes import CodeError, load_design
+from .model import PARAMETER_DIR, Circuit, ModelError
+from .model import load as load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "qdac_seq.sv"
 BENCH = ROOT / "rtl" / "checks" / "qdac_seq_bench.sv"
 RESET_TEST = ROOT / "rtl" / "checks" / "qdac_seq_reset.sv"
 MODEL_INCLUDE = "qdac_seq_model.svh"
+RECORDED = PARAMETER_DIR / "tt.toml"
 
 TRIMS = 32
 TRIAL_CODE = 64
@@ -255,11 +258,29 @@ def simulate(name, sources, folder, timeout):
     return ran.stdout
 
 
+def from_model(params):
+    """The trial model from the model's block figures at a corner: C_BB of the drawn bank at every
+    trim, the reset level, TAP, and the comparator's offset and its sigma."""
+    nominal = Circuit.nominal(params, 0)
+    g_trial = nominal.conductance(TRIAL_CODE, 1)
+    return TrialModel(period=1 / 64e6, vrefh=params.vrefh, vrefl=params.vrefl, vcm=params.vcm,
+                      g_unit=g_trial / TRIAL_CODE, g_load=params.g_load,
+                      c_target=params.tau_target * (g_trial + params.g_load), c_bb=tuple(params.c_bb),
+                      v_reset=params.v_reset, tap=params.tap, offset=params.offset, offset_sigma=params.offset_sigma)
+
+
+def recorded_model(path=RECORDED):
+    try:
+        return from_model(load_parameters(path))
+    except ModelError as error:
+        raise LogicBenchError(str(error)) from None
+
+
 def run(folder, sequencer=SEQUENCER, model=None, timeout=120):
     """(failures, reset unknowns, failure lines) of the bench and the reset test, run in `folder`."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    model = model or from_design()
+    model = model or recorded_model()
     (folder / MODEL_INCLUDE).write_text(include_text(model, cases(model)))
     try:
         bench = simulate("bench", [sequencer, BENCH], folder, timeout)

@@ -8,7 +8,9 @@
   mismatch models at seeds 1 to 16, the seeds of signoff's own samples. offset is INP - TAP at the
   trip, so the comparator reads BB as high once BB > TAP + offset;
 - unit mismatch: 128 copies of the schematic unit under the mismatch models, each with BB held at
-  VCM, for sigma/mean of one unit's conductance.
+  VCM, for sigma/mean of one unit's conductance;
+- edges: qdac_driver on the array, each bit's gate edges after the clock: PMOS on from off and off
+  across a sign change, NMOS on across a sign change and off to off.
 
 Run as a command bench it prints the figures and writes model_params.toml into $SIGNOFF_DIR.
 """
@@ -40,7 +42,11 @@ SCALAR_KEYS = ("vdd", "vrefh", "vrefl", "vcm", "g_unit_high", "g_unit_low", "r_s
                "q_inject_low", "tau_target", "tap", "v_reset", "offset", "offset_mismatch_mean", "offset_sigma",
                "unit_sigma", "unit_sigma_high", "unit_sigma_low")
 INTEGER_KEYS = ("trim", "offset_seeds", "unit_count")
-LIST_KEYS = ("c_bb",)
+EDGE_KEYS = ("edge_on_high", "edge_off_high", "edge_on_low", "edge_off_low")
+EDGE_COLUMNS = ("high_on_ps", "high_off_ps", "low_on_ps", "low_off_ps")
+LIST_KEYS = ("c_bb", *EDGE_KEYS)
+BITS = 8
+PERIOD = 1 / 64e6
 
 
 # deck printouts
@@ -85,6 +91,22 @@ def core_figures(log):
 def ac_figures(log):
     """G_u, G_load/G_u, C_BB(64), C_a and the target of the blockparams deck, with the trim it ran at."""
     return {name: _value(log, name) for name in blockparams.AC_NAMES}
+
+
+def edge_figures(log):
+    """Each bit's four gate edges after the clock, in seconds, keyed by EDGE_KEYS."""
+    rows = {}
+    for line in re.findall(r"(?m)^bit\s+(.*)$", log):
+        words = line.split()
+        if len(words) != 9 or words[1::2] != list(EDGE_COLUMNS):
+            raise BenchError(f"unreadable edge line: bit {line}")
+        bit, *edges = _numbers(words[0::2], "an edge")
+        if bit != int(bit) or int(bit) in rows:
+            raise BenchError(f"bit {bit} is not a new whole number")
+        rows[int(bit)] = [edge * 1e-12 for edge in edges]
+    if sorted(rows) != list(range(BITS)):
+        raise BenchError(f"the edges run printed bits {sorted(rows)}, not 0 to {BITS - 1}")
+    return {key: [rows[bit][column] for bit in range(BITS)] for column, key in enumerate(EDGE_KEYS)}
 
 
 def offset_volts(log):
@@ -197,6 +219,11 @@ def blockparams_deck(trim):
                                                                        "print trim_code"]})
 
 
+def edges_deck():
+    """The edges deck, with the driver from the netlist rather than its own copy."""
+    return edited(BENCHES / "edges.sp", {".include ../spice/qdac_driver.spice": []})
+
+
 def unit_subcircuit(text, name="model_unit"):
     """The schematic unit's subcircuit, renamed so that it cannot meet a netlist's own copy."""
     match = re.search(r"(?ims)^\.subckt\s+qdac_array_unit\b(.*?)^\.ends\b[^\n]*", text)
@@ -246,6 +273,7 @@ def measure(folder, header, netlist):
 
     unit_log = run_deck("unit_mismatch", unit_deck(), folder, _header(folder, header, UNIT_SEED), netlist)
     high, low = unit_conductances(unit_log)
+    edges = edge_figures(run_deck("edges", edges_deck(), folder, header, netlist))
 
     found = {name: core[name] for name in ("vdd", "vrefh", "vrefl", "vcm", "tap", "v_reset", "trim", "c_bb")}
     found |= {name: block[name] for name in ("g_unit_high", "g_unit_low", "r_source_high", "r_source_low", "c_a",
@@ -256,7 +284,7 @@ def measure(folder, header, netlist):
               "offset_sigma": sigma(samples), "offset_seeds": len(samples),
               "unit_sigma": relative_sigma((high + low) / 2), "unit_sigma_high": relative_sigma(high),
               "unit_sigma_low": relative_sigma(low), "unit_count": len(high)}
-    return check(found)
+    return check(found | edges)
 
 
 def _header(folder, header, seed):
@@ -286,6 +314,13 @@ def check(found):
     for number in c_bb:
         if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
             raise BenchError(f"c_bb holds {number!r}, which is no capacitance")
+    for name in EDGE_KEYS:
+        edges = found.get(name)
+        if not isinstance(edges, list) or len(edges) != BITS:
+            raise BenchError(f"{name} must list {BITS} edge times")
+        for number in edges:
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not 0 < number < PERIOD / 2:
+                raise BenchError(f"{name} holds {number!r}, which is no edge within half a sample")
     if not 0 <= found["trim"] < TRIMS:
         raise BenchError(f"trim {found['trim']} is not a trim code")
     return found
@@ -298,7 +333,8 @@ def render(found, corner):
     for name in (*SCALAR_KEYS, *INTEGER_KEYS):
         number = found[name]
         lines.append(f"{name} = {number}" if name in INTEGER_KEYS else f"{name} = {float(number)!r}")
-    lines.append("c_bb = [" + ", ".join(repr(float(number)) for number in found["c_bb"]) + "]")
+    for name in LIST_KEYS:
+        lines.append(f"{name} = [" + ", ".join(repr(float(number)) for number in found[name]) + "]")
     return "\n".join(lines) + "\n"
 
 
@@ -343,6 +379,8 @@ def figures(found):
               "offset_sigma_mv": found["offset_sigma"] * 1e3, "offset_seeds": found["offset_seeds"],
               "unit_sigma_pct": found["unit_sigma"] * 100, "unit_sigma_high_pct": found["unit_sigma_high"] * 100,
               "unit_sigma_low_pct": found["unit_sigma_low"] * 100, "unit_count": found["unit_count"]}
+    for name in EDGE_KEYS:
+        shown |= {f"{name}_b{bit}_ps": edge * 1e12 for bit, edge in enumerate(found[name])}
     return shown
 
 

@@ -296,6 +296,42 @@ def floor(args):
     return 0
 
 
+# Parameters
+
+PARAMETER_ROWS = (
+    ("G_u to VREFH, to VREFL (uS)", lambda p, t: f"{p.g_unit_high * 1e6:.3f}, {p.g_unit_low * 1e6:.3f}"),
+    ("unit sigma/mean (%)", lambda p, t: f"{p.unit_sigma * 100:.3f}"),
+    ("R_src high, low (Ohm)", lambda p, t: f"{p.r_source_high:.2f}, {p.r_source_low:.2f}"),
+    ("G_load (uS)", lambda p, t: f"{p.g_load * 1e6:.1f}"),
+    ("C_a (fF)", lambda p, t: f"{p.c_a * 1e15:.2f}"),
+    ("C_on high, low (fF)", lambda p, t: f"{p.c_on_high * 1e15:.2f}, {p.c_on_low * 1e15:.2f}"),
+    ("C_off high, low (fF)", lambda p, t: f"{p.c_off_high * 1e15:.2f}, {p.c_off_low * 1e15:.2f}"),
+    ("Q_inject high, low (fC)", lambda p, t: f"{p.q_inject_high * 1e15:.3f}, {p.q_inject_low * 1e15:.3f}"),
+    ("C_BB at trim 0, searched, 31 (pF)", lambda p, t: f"{p.c_bb[0] * 1e12:.2f}, {p.c_bb[t] * 1e12:.2f}, {p.c_bb[31] * 1e12:.2f}"),
+    ("searched trim", lambda p, t: f"{t}"),
+    ("TAP (V)", lambda p, t: f"{p.tap:.5f}"),
+    ("reset level above VREFL (mV)", lambda p, t: f"{(p.v_reset - p.vrefl) * 1e3:.2f}"),
+    ("comparator offset, sigma (mV)", lambda p, t: f"{p.offset * 1e3:.2f}, {p.offset_sigma * 1e3:.2f}"),
+    ("PMOS on, off: bit 7 against bit 0 (ps)",
+     lambda p, t: f"{(p.edge_on_high[7] - p.edge_on_high[0]) * 1e12:+.0f}, {(p.edge_off_high[7] - p.edge_off_high[0]) * 1e12:+.0f}"),
+    ("NMOS on, off: bit 7 against bit 0 (ps)",
+     lambda p, t: f"{(p.edge_on_low[7] - p.edge_on_low[0]) * 1e12:+.0f}, {(p.edge_off_low[7] - p.edge_off_low[0]) * 1e12:+.0f}"),
+)
+
+
+def parameters(args):
+    corners = []
+    for path in args.params:
+        corners.append((corner_name(path), model.load(path), trim_of(argparse.Namespace(trim=None, params=path))))
+    command = f"parameters {' '.join(args.params)}"
+    rows = [[name, *[row(p, t) for _, p, t in corners]] for name, row in PARAMETER_ROWS]
+    lines = header(command) + list_table("the model's parameters from the modelparams bench",
+                                         ["parameter", *[name for name, _, _ in corners]], rows)
+    Path(args.table).write_text("\n".join(lines))
+    print(f"wrote {args.table}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m colqdac.records", description="Long records of the model.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -318,9 +354,13 @@ def main(argv=None):
         spectrum.set_defaults(run=run)
         if name == "floor":
             spectrum.add_argument("--temp", type=float, default=27.0)
-    for sub in commands.choices.values():
+    table = commands.add_parser("parameters", help="a table of the parameters of each corner")
+    table.add_argument("params", nargs="+")
+    table.set_defaults(run=parameters)
+    for name, sub in commands.choices.items():
         sub.add_argument("--table", required=True)
-        sub.add_argument("--png", required=True)
+        if name != "parameters":
+            sub.add_argument("--png", required=True)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

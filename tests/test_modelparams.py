@@ -66,6 +66,31 @@ def test_ac_run_without_a_figure_fails():
         modelparams.ac_figures(case("blockparams_ac.log").replace("c_a = ", "c_a: "))
 
 
+def test_edges_of_a_known_run():
+    edges = modelparams.edge_figures(case("edges.log"))
+    assert edges["edge_on_high"][0] == pytest.approx(527.36e-12)
+    assert edges["edge_off_high"][7] == pytest.approx(747.2e-12)
+    assert edges["edge_on_low"][6] == pytest.approx(969.77e-12)
+    assert edges["edge_off_low"][3] == pytest.approx(448.41e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("bit 7 ", "bit 6 "),
+    lambda text: text.replace("high_off_ps 747.2", "high_off_ps x"),
+    lambda text: text.replace("low_on_ps", "low_in_ps", 1),
+    lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("bit 2 ")),
+])
+def test_garbled_edge_runs_fail(change):
+    with pytest.raises(bench.BenchError):
+        modelparams.edge_figures(change(case("edges.log")))
+
+
+def test_edges_deck_takes_the_driver_from_the_netlist():
+    text = "\n".join(modelparams.edges_deck())
+    assert ".subckt qdac_driver" not in text.lower()
+    assert "Xdrv" in text
+
+
 def test_offset_of_a_known_run_keeps_its_sign():
     assert modelparams.offset_volts(case("offset.log")) == pytest.approx(-2.924144603e-3, rel=1e-9)
     assert modelparams.offset_volts(case("offset.log").replace("= -2.92", "= 2.92")) == pytest.approx(2.924144603e-3)
@@ -212,6 +237,7 @@ def known():
     found = {name: 1e-6 * (n + 1) for n, name in enumerate(modelparams.SCALAR_KEYS)}
     found |= {"offset": -2.5e-3, "trim": 10, "offset_seeds": 16, "unit_count": 128,
               "c_bb": [40e-12 + trim * 1e-12 for trim in range(32)]}
+    found |= {name: [(500 + 10 * n + bit) * 1e-12 for bit in range(8)] for n, name in enumerate(modelparams.EDGE_KEYS)}
     return found
 
 
@@ -234,6 +260,8 @@ def test_parameters_round_trip(tmp_path):
     ("c_bb = [4e-11, ", "c_bb = ["),         # 31 capacitances
     ("c_bb = [4e-11, ", "c_bb = [true, "),
     ("vdd = ", "vdd = true # "),
+    ("edge_on_low = [5.2e-10, ", "edge_on_low = ["),         # 7 edges
+    ("edge_off_high = [5.1e-10, ", "edge_off_high = [1e-08, "),  # beyond half a sample
 ])
 def test_bad_parameter_files_fail_to_load(tmp_path, change):
     text = modelparams.render(known(), "tt")

@@ -26,3 +26,4 @@ edge_on_high = [5.27e-10, 5.18e-10, 5.18e-10, 5.25e-10, 5.48e-10, 5.98e-10, 6.31
 edge_off_high = [5.78e-10, 5.67e-10, 5.69e-10, 5.77e-10, 6.20e-10, 6.72e-10, 7.06e-10, 7.47e-10]
 edge_on_low = [7.24e-10, 7.07e-10, 7.03e-10, 6.97e-10, 8.03e-10, 9.07e-10, 9.70e-10, 1.057e-09]
 edge_off_low = [4.28e-10, 4.21e-10, 4.26e-10, 4.48e-10, 4.74e-10, 5.29e-10, 5.77e-10, 6.40e-10]
+trim = 11
