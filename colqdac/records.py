@@ -1,6 +1,6 @@
 """Long records of the model: HD3 against R*C error, the calibration residual, two tones, the floor.
 
-    python3 -m colqdac.records sweep|residual|twotone|floor ...   (make model-records)
+    python3 -m colqdac.records sweep|residual|twotone|floor|parameters ...   (make model-records)
 
 Each command reads the model's parameters of one or more corners (colqdac/model_params/CORNER.toml,
 recorded by `make model-params`), writes a reStructuredText table for the datasheet and a PNG.
@@ -213,20 +213,21 @@ def twotone(args):
     args.trim = trim_of(args)
     circuit = model.Circuit.nominal(params, args.trim)
     design = generator.load_design()
-    samples, bins = 4096, (96, 128)
+    # coprime bins, so that the codes' quantization does not repeat within the record
+    samples, bins = 4096, (97, 127)
     wave, _ = record_wave(circuit, design, [(bins[0], 0.15), (bins[1], 0.15)], samples)
     level, _ = spectrum_dbc(wave, bins[0])
     frequency = np.arange(len(level)) / (samples * PERIOD)
-    im3 = {2 * bins[0] - bins[1]: None, 2 * bins[1] - bins[0]: None}
-    for b in im3:
-        im3[b] = level[b]
+    products = (("tone 1", bins[0]), ("tone 2", bins[1]), ("IM3 low, 2 f1 - f2", 2 * bins[0] - bins[1]),
+                ("IM3 high, 2 f2 - f1", 2 * bins[1] - bins[0]), ("2 f1 + f2", 2 * bins[0] + bins[1]),
+                ("f1 + 2 f2", bins[0] + 2 * bins[1]), ("image of tone 1", samples - bins[0]))
+    im3 = [level[2 * bins[0] - bins[1]], level[2 * bins[1] - bins[0]]]
     command = f"twotone {args.params} --trim {args.trim}"
     lines = header(command)
-    lines += list_table(f"two tones of 0.15 V at 1.5 and 2.0 MHz, model at {corner_name(args.params)}, trim {args.trim}",
+    lines += list_table(f"two tones of 0.15 V at {frequency[bins[0]] / 1e6:.3f} and {frequency[bins[1]] / 1e6:.3f} MHz, "
+                        f"model at {corner_name(args.params)}, trim {args.trim}",
                         ["product", "frequency (MHz)", "level (dBc)"],
-                        [[name, f"{frequency[b] / 1e6:.2f}", f"{level[b]:.1f}"] for name, b in
-                         (("tone 1", bins[0]), ("tone 2", bins[1]), ("IM3 low", 2 * bins[0] - bins[1]),
-                          ("IM3 high", 2 * bins[1] - bins[0]), ("image of tone 1", samples - bins[0]))])
+                        [[name, f"{frequency[b] / 1e6:.3f}", f"{level[b]:.1f}"] for name, b in products])
     Path(args.table).write_text("\n".join(lines))
     plt, fig, axis = figure()
     axis.plot(frequency[1:] / 1e6, level[1:], lw=0.6)
@@ -236,7 +237,7 @@ def twotone(args):
     axis.set_ylabel("dBc (one tone)")
     axis.set_title(f"two-tone spectrum at BB, model, {corner_name(args.params)}", fontsize=9)
     save(plt, fig, axis, args.png, command)
-    print(f"wrote {args.table} and {args.png}; IM3 {max(im3.values()):.1f} dBc")
+    print(f"wrote {args.table} and {args.png}; IM3 {max(im3):.1f} dBc")
     return 0
 
 

@@ -25,13 +25,14 @@ cover it yet.
      - ``colqdac.codes`` carries C_BB(code) and the turn-off charge, with C_a from the
        ``blockparams`` bench.
      - rows hd3, hd3_mismatch, caltone_hd3; ``tests/test_codes.py`` (turn-off charge and
-       C_BB(code) by hand); row model_hd3 is pending
+       C_BB(code) by hand); row model_hd3 (the model against a transistor tone at tt)
    * - 2
      - bb_rst reached the reset switch one sample before the code, so BB floated on the load for a
        sample and the trimmed error rose by about 4%.
      - high
      - One rising edge in ``qdac_driver`` retimes code, sign, bb_rst and the strobe.
-     - rows rc_error, rc_error_mismatch; the logic bench is pending
+     - rows rc_error, rc_error_mismatch; row logic_bench, whose analog model follows the driver's
+       retimed reset, code and strobe clock by clock
    * - 3
      - The search keeps a bit while BB is above TAP, so it returns the largest trim below the TAP
        point. With TAP half a step above the target the result sat one step low.
@@ -116,14 +117,17 @@ cover it yet.
        modelled 300 ps clock-to-output kept the flops from a hold race.
      - medium
      - The sequencer moves to the falling edge, and the flow times the half-period path.
-     - pending: rows flow_setup and flow_hold, and the cal rows with a token output delay
+     - rows flow_setup and flow_hold (the half-period paths in the stock sg13g2_stdcell flow, slow
+       and fast, 5% derate); the cal and caltone rows at every corner with a 10 ps co-simulation
+       output delay
    * - 15
      - On the falling edge, a trim change on the edge that asserts bb_rst would reach the bank
        half a sample before the retimed reset.
      - medium
      - trim changes only on a falling edge inside the retimed reset, and the search ends with a
        closing reset.
-     - pending: the logic bench, which checks every trim change against the retimed reset
+     - row logic_bench, which fails any trim change outside the retimed reset (a copy of the
+       sequencer that applies the trim one edge after the reset gave 542 failures, ``doc/sequencer.rst``)
    * - 16
      - The extracted array adds about 5,000 core-seconds to CI, and a replica of the core in a
        transient doubles the array's cost.

@@ -187,3 +187,16 @@ of a 151 s array run in factorisation. KLU brought that run to 18 s. The tone at
 core took 744 s of CPU with the default solver and 630 s with KLU, with the same figures to six
 digits, so every transient of the whole block uses KLU. The decks of the core alone keep the default,
 because KLU breaks .noise.
+
+Model's HD3 null 0.6% of R·C away from the transistors'
+--------------------------------------------------------
+
+The first model took C_on and C_off of every unit from bit 6, where the switching deck measures
+them. At tt its HD3 at the searched trim was -72.4 dBc against -67.4 dBc on transistors (5.0 dB,
+over the 3 dB of row model_hd3), and its sweep against R·C error was lowest near -0.1% where the
+transistors' lies near +0.5% (``colqdac.records sweep`` on the tt parameters of ``modelparams``).
+The driver's gate edges differ from bit to bit (bit 7's PMOS turns on 86 ps after bit 6's and bit
+0's 122 ps before it, at tt), so a large code delivers a little less
+charge in its first sample than C_on alone says. The model now adds g·d_b to C_on and C_off for each
+bit, with d_b from the edges deck in ``modelparams``, and the sweep at tt agrees with the five
+transistor points to 2.3 dB.

@@ -121,8 +121,10 @@ retimed cmp_en the comparator decides BB > TAP + offset, and its answer appears 
 latch is unknown until its first strobe, so a sequencer that used an answer before any trial would
 show unknown outputs.
 
-The numbers are one ``TrialModel``. ``from_design()`` builds it from the code generator's design
-(``colqdac.codes.load_design()``) and the block parameters:
+The numbers are one ``TrialModel``. ``recorded_model()`` builds it from the model's parameters at
+tt (``colqdac/model_params/tt.toml``, recorded by ``make model-params`` from block simulations of the
+extracted array and bank), so the bench's core is the core that the model and the transistor benches
+see:
 
 .. list-table::
    :header-rows: 1
@@ -134,178 +136,47 @@ The numbers are one ``TrialModel``. ``from_design()`` builds it from the code ge
      - 15.625 ns
      - F_S
    * - G_u, G_load
-     - 9 uS, 202.9 uS
-     - the design and G_load/G_u = 22.547 of the block parameters
+     - 8.922 uS, 201.05 uS
+     - G at code 64 through the reference's source resistance, divided by 64; the load
    * - C_BB on target
-     - 49.98 pF
-     - tau_target = 64.44 ns times (64 G_u + G_load)
+     - 49.75 pF
+     - tau_target = 64.44 ns times (G(64) + G_load)
    * - C_BB(t)
-     - 49.98 pF x (1 + 0.0198 (t - 16.02)), 34.12 to 64.80 pF
-     - a linear bank with the drawn span of 1.899
+     - 39.72 to 70.25 pF
+     - .ac of the core at every trim code
    * - V_reset
-     - 0.25 V
-     - an ideal reset to VREFL
+     - 0.25149 V
+     - .op with cbb_reset closed and the load on
    * - TAP
-     - 0.62676 V
-     - the level that C_BB = 49.98 pF x 1.0099 reaches after four samples, half a step below the
-       target's 0.62896 V
+     - 0.62695 V
+     - .op of thr_tap in the core
    * - offset
-     - 0, swept by sigma = 1 mV
-     - the specification's comparator limit
+     - -2.52 mV, swept by sigma = 0.71 mV
+     - the offset bench's bisection, and 16 seeds of the kit's mismatch models
    * - decision time
      - 1.6 ns
      - the latch at ss_cold
 
-The model of errors and noise can pass its own ``TrialModel`` (C_BB at every trim, V_reset, TAP and
-the offset from block simulations) to ``colqdac.logicbench.run()``, and the bench stays as it is.
+``from_design()`` builds the same model from the code generator's design with a linear bank, an
+ideal reset and a tap half a step below the target; ``tests/test_logic.py`` uses it for its known
+answers.
 
 Searches
 ~~~~~~~~
 
-The product error takes 11 even steps over ±25%, three values that land exactly halfway between two
-trims (-17.18%, -0.94% and +23.23%, at trims 26.5, 16.5 and 6.5) and +60%, which the bank cannot
-reach. Each runs with offsets of -3 to +3 mV in 1 mV steps, 105 searches in all. Eight more searches
-are reset in the middle, 3, 8, 9, 21, 30, 40, 43 and 50 rising edges after release (the last falls
-after done), and must restart and end right.
+The product error takes 11 even steps over ±25%, the values that land exactly halfway between
+trims 6 and 7, 16 and 17 and 26 and 27 where they lie inside that range (+7.64%, -11.48% and
+-24.57% with the recorded bank) and +60%, which the bank cannot reach. Each runs with the offset
+and ±1, ±2 and ±3 sigma about it, 105 searches in all. Eight more searches are reset in the middle,
+3, 8, 9, 21, 30, 40, 43 and 50 rising edges after release (the last falls after done), and must
+restart and end right. At +25% the bank is at its end and the search returns trim 0.
 
 The expected trim comes from ``best_trim()`` in Python, independently of the RTL: the largest trim
 whose BB at the strobe, in closed form over four samples, lies above TAP + offset, or 0 where no trim
 does. Cases that bring any trim within 1 uV of the trip are refused, because the two models could
-then disagree by rounding alone. The halfway products put BB as close as about 20 uV to the trip, so
-the bench's own timing is checked too: a copy of the bench whose comparator read BB half a sample
-late (0.9 mV lower) gave 13 failures with the product's RTL.
-
-.. list-table:: Best trim against product error and offset
-   :header-rows: 1
-
-   * - Product error
-     - -3 mV
-     - -2 mV
-     - -1 mV
-     - 0
-     - +1 mV
-     - +2 mV
-     - +3 mV
-   * - -25%
-     - 31
-     - 31
-     - 31
-     - 31
-     - 31
-     - 31
-     - 31
-   * - -20%
-     - 30
-     - 29
-     - 29
-     - 29
-     - 28
-     - 28
-     - 28
-   * - -17.18%
-     - 27
-     - 27
-     - 27
-     - 27
-     - 26
-     - 26
-     - 26
-   * - -15%
-     - 26
-     - 26
-     - 25
-     - 25
-     - 25
-     - 24
-     - 24
-   * - -10%
-     - 22
-     - 22
-     - 22
-     - 22
-     - 21
-     - 21
-     - 21
-   * - -5%
-     - 19
-     - 19
-     - 19
-     - 19
-     - 18
-     - 18
-     - 18
-   * - -0.94%
-     - 17
-     - 17
-     - 17
-     - 17
-     - 16
-     - 16
-     - 16
-   * - 0
-     - 17
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 15
-   * - +5%
-     - 14
-     - 14
-     - 14
-     - 14
-     - 13
-     - 13
-     - 13
-   * - +10%
-     - 12
-     - 12
-     - 12
-     - 11
-     - 11
-     - 11
-     - 11
-   * - +15%
-     - 10
-     - 10
-     - 10
-     - 9
-     - 9
-     - 9
-     - 9
-   * - +20%
-     - 8
-     - 8
-     - 8
-     - 8
-     - 7
-     - 7
-     - 7
-   * - +23.23%
-     - 7
-     - 7
-     - 7
-     - 6
-     - 6
-     - 6
-     - 6
-   * - +25%
-     - 6
-     - 6
-     - 6
-     - 6
-     - 6
-     - 5
-     - 5
-   * - +60%
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+then disagree by rounding alone. With the linear bank of ``from_design()`` the halfway products put
+BB as close as about 20 uV to the trip, so the bench's own timing is checked too: a copy of the bench
+whose comparator read BB half a sample late (0.9 mV lower) gave 13 failures with the product's RTL.
 
 Checks
 ~~~~~~

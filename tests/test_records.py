@@ -59,3 +59,22 @@ def test_residual_draws_widen_with_offset(params):
     calm, _ = records.residual_draws(quiet, quiet, draws=60, seed=2)
     wide, _ = records.residual_draws(noisy, quiet, draws=60, seed=2)
     assert wide.std() > calm.std()
+
+
+def test_trim_of_reads_the_searched_trim(tmp_path):
+    import argparse
+
+    assert records.trim_of(argparse.Namespace(trim=None, params=CASES / "model_params.toml")) == 11
+    assert records.trim_of(argparse.Namespace(trim=4, params=CASES / "model_params.toml")) == 4
+    for text in ("", "trim = 40\n", "trim = 3.5\n"):
+        path = tmp_path / "params.toml"
+        path.write_text(text)
+        with pytest.raises(records.RecordError):
+            records.trim_of(argparse.Namespace(trim=None, params=path))
+
+
+def test_parameter_table_lists_each_corner(tmp_path):
+    out = tmp_path / "table.rst"
+    assert records.main(["parameters", str(CASES / "model_params.toml"), "--table", str(out)]) == 0
+    text = out.read_text()
+    assert "     - model_params" in text and "     - 11" in text
