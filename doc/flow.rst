@@ -103,7 +103,8 @@ Results
 -------
 
 ``signoff sim signoff/colqdac.toml flow --corner tt --samples 0`` at commit 8a4f960 (AMD EPYC, one
-thread) took 90 s of wall time and 94 s of CPU time, and gave:
+thread) took 90 s of wall time and 94 s of CPU time, and gave the figures below. The ``make check``
+run of commit 7a2165e gave the same three (0, 4.899 ns and 0.180 ns) in 81 s of CPU.
 
 .. list-table::
    :header-rows: 1

@@ -61,6 +61,11 @@ bank) below.
 
 .. image:: model_sweep.png
 
+A first model without the bits' own gate edges put its HD3 null near -0.1% of R·C and the
+transistors' lies near +0.5%, so at the searched trim it gave -72.4 dBc against -67.4 dBc, 5.0 dB
+apart. With each bit's edges from the ``edges`` deck the difference at tt is 2.3 dB
+(``doc/failures.rst``).
+
 The model's image is about -66 dBc at every R·C error, against -59 dBc on transistors. The model
 leaves out what sets the transistors' image: the gate edges that move with the code within a
 sample, the overlap of the switches' edges, and charge that the driver couples into BB.

@@ -295,7 +295,8 @@ finds, so the make target fails unless the deck prints PASS.
 Results
 -------
 
-From commit c794932 on this machine:
+The bench's rows come from the ``make check`` run of commit 7a2165e, with the recorded tt model;
+the other commands ran at commit c794932 with the linear bank of ``from_design()``:
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +304,12 @@ From commit c794932 on this machine:
    * - Command
      - Result
      - Time
+   * - ``make check`` (bench logic of ``signoff/colqdac.toml``)
+     - failures = 0 over 113 searches, reset_unknowns = 0; rows logic_bench and logic_reset met;
+       the planted faults seq_keep_inverted and seq_cmp_en_no_reset fail their rows
+     - cpu_s = 0.24 s
    * - ``signoff sim signoff/colqdac.toml logic --corner tt --samples 0 --out build/logiccheck``
-     - failures = 0 over 113 searches, reset_unknowns = 0; rows logic_bench and logic_reset met
+     - failures = 0 over 113 searches, reset_unknowns = 0 (linear bank)
      - cpu_s = 0.23 s, 1.1 s of wall time for the whole command
    * - ``make -C rtl smoke``
      - PASS, done 679.7 ns after reset release, trim 22

@@ -28,8 +28,9 @@ CMOS Digital RF Transmitters" (Paro Filho, Craninckx, Wambacq, Ingels), chapters
 
 The conductance array and the C_BB bank are drawn (`layout/core.py`) and pass DRC and LVS in
 `signoff/qdac_array.toml` and `signoff/cbb_bank.toml`. Every figure below comes from the `make check`
-run of commit e780f0a on a clean clone, with the extracted array and bank and the other blocks as
-schematics; the model of errors and noise is not built. Mismatch rows use the kit's mismatch models
+run of commit 7a2165e on a clean clone, with the extracted array and bank and the other blocks as
+schematics; the model's rows come from the model of errors and noise with block figures of each
+corner, the sequencer's from logic simulation and its flow. Mismatch rows use the kit's mismatch models
 with fixed seeds at tt. The verdicts are SIGNOFF PASS for the array and the bank and SIGNOFF OPEN for
 the whole block, whose open items are listed in `signoff/pending`. Every row is in
 `doc/results.rst`, generated from that run.
@@ -48,18 +49,24 @@ the whole block, whose open items are listed in `signoff/pending`. Every row is 
 | rc_error_pretrim (printed) | none | -6.8 to +33.5 % | every corner | printed |
 | done after reset release | ≤ 2 us | 0.68 us | every corner | met |
 | caltone image, HD3, noise, power | as above | -59.2 dBc, -64.3 dBc, -168.4 dBc/Hz, 98.4 uW | worst corner | met |
-| caltone mismatch image, HD3, noise | as above | -59.3 dBc, -66.4 dBc, -168.7 dBc/Hz | 5 seeds | met |
+| caltone mismatch image, HD3, noise | as above | -59.3 dBc, -66.2 dBc, -168.7 dBc/Hz | 5 seeds | met |
 | array_dnl (qdac_array) | ≤ 0.5 LSB | 0.30 LSB | 30 seeds | met |
 | bank_span (cbb_bank) | ≥ 1.667 | 1.899 | ff_hot | met |
 | offset_sigma, kickback (project rows) | 1 mV, 0.2 mV | 0.70 mV, 0.025 mV | 30 seeds, every corner | met |
 | image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -59.6 dBc, -60.2 dBc | ff_hot | met |
-| model_hd3, logic_bench, logic_reset, flow rows | see the limits | no bench yet | | open |
+| model_hd3, model against a transistor tone | ≤ 3 dB | 2.3 dB (model -65.2, transistors -67.5 dBc) | tt | met |
+| model_residual (project row), largest over 200 model draws | ≤ 4 % | 3.13 % | ss_cold | met |
+| logic_bench, logic_reset (Icarus, analog model of the trial) | 0, 0 | 0 failures in 113 searches, 0 unknown outputs | | met |
+| flow_routing, flow_setup, flow_hold (stock sg13g2_stdcell flow, 5% derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.90 ns, 0.18 ns | slow and fast | met |
 | hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -67.5 dBc | tt | met |
 | rc_residual_stretch (stretch) | ±1.5 % | +0.45 to +1.24 % | every corner and seed | met |
 
 The tone's spectrum at tt from the same run is `doc/tone_spectrum.png`. The datasheet is
 `doc/datasheet.rst`; the calibration and the HD3 of the tone against the R·C error are in
-`doc/calibration.rst`, and the crossed corners in `doc/crossed.rst`.
+`doc/calibration.rst`, and the crossed corners in `doc/crossed.rst`. The model's long records
+(`make model-records`, `doc/model.rst`) put every one of 1000 calibrated draws at each corner within
+±4 % (70 to 97 % within ±1.5 %) with HD3 of -54.0 dBc at worst; the sequencer is described in
+`doc/sequencer.rst` and `doc/flow.rst`.
 
 ## Use
 
@@ -73,8 +80,9 @@ Two commands do everything, set-up included:
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models,
-Verilator, Icarus Verilog, Magic, Netgen and KLayout for signoff's layout checks, Python 3.11 with
-NumPy, pytest and the klayout module, and the kit in `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs what
+Verilator, Icarus Verilog, Magic, Netgen and KLayout for signoff's layout checks, Yosys and OpenROAD
+with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with NumPy, pytest, PyYAML (read by the
+flow's own scripts) and the klayout module, and the kit in `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs what
 is missing and runs `make check`.
 
 Design runs that CI does not make, each a make target:
@@ -86,6 +94,9 @@ Design runs that CI does not make, each a make target:
 | `make tap-ratio` | the `tapratio` bench at tt, which prints the threshold tap's ratio |
 | `make hd3-sweep` | the tone at tt with the searched trim and two trim steps either side (`doc/calibration.rst`) |
 | `make crossed` | each block's shortest bench at the crossed corners (`doc/crossed.rst`) |
+| `make model-params` | the `modelparams` bench at tt, ss_cold and ff_hot, recorded in `colqdac/model_params/` for the model |
+| `make model-records` | the model's long records: HD3 against R·C error, the calibration residual over 1000 draws at each corner, two tones and the out-of-band floor (`doc/model.rst`; needs matplotlib) |
+| `make flow` | qdac_seq through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
 
 `python3 doc/plots.py RUN LABEL` (which needs matplotlib) redraws the tone plots from a tone run's
 folder, and `make results` writes the datasheet's results table from the folders of the last
@@ -98,10 +109,11 @@ folder, and `make results` writes the datasheet's results table from the folders
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
 | `spice/checks/` | the array's unit deck, run as a bench of `signoff/qdac_array.toml` |
 | `layout/` | `core.py`, which draws the array and the bank with the kit's PCells |
-| `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build |
-| `colqdac/` | the code generator, the tone and power measurement, the command benches and their block parameters |
+| `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build; `rtl/checks/` holds the co-simulation smoke deck, the logic bench and the reset test |
+| `flow/` | the OpenROAD flow's configuration and constraints for qdac_seq |
+| `colqdac/` | the code generator, the tone and power measurement, the model of errors and noise and its long records, the command benches, and the recorded block and model parameters |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `crossed/` | configurations with the crossed corners, and the script that runs them |
-| `doc/` | datasheet, calibration, design review, design failures and their generators |
-| `tests/` | tests of the code generator, the measurements and the sequencer, and the planted faults |
+| `doc/` | datasheet, model, sequencer, flow, calibration, design review, design failures and their generators |
+| `tests/` | tests of the code generator, the model, the measurements, the benches and the sequencer, and the planted faults |
