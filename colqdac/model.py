@@ -221,7 +221,8 @@ def waveform(circuit, codes, signs, resets, oversample=OVERSAMPLE):
     """BB at `oversample` points of every sample; a reset sample holds BB at V_reset with no unit on."""
     if not len(codes) == len(signs) == len(resets):
         raise ModelError("codes, signs and resets differ in length")
-    fractions = np.arange(oversample) / oversample
+    # the last fraction, 1, is where the next sample starts
+    fractions = np.arange(oversample + 1) / oversample
     points = np.empty(len(codes) * oversample)
     v_bb, previous = circuit.params.v_reset, (0, 0)
     for k, (code, sign, reset) in enumerate(zip(codes, signs, resets)):
@@ -233,8 +234,9 @@ def waveform(circuit, codes, signs, resets, oversample=OVERSAMPLE):
             previous = (0, 0)
             continue
         v_bb += switching_step(circuit, v_bb, previous, code, sign)
-        points[k * oversample:(k + 1) * oversample] = segment(circuit, v_bb, code, sign, fractions)
-        v_bb = float(segment(circuit, v_bb, code, sign, 1.0))
+        wave = segment(circuit, v_bb, code, sign, fractions)
+        points[k * oversample:(k + 1) * oversample] = wave[:-1]
+        v_bb = float(wave[-1])
         previous = (code, sign)
     return points
 

@@ -7,6 +7,7 @@ recorded by `make model-params`), writes a reStructuredText table for the datash
 """
 
 import argparse
+import dataclasses
 import re
 import sys
 import tomllib
@@ -55,9 +56,8 @@ def save(plt, fig, axis, path, command):
 
 def at_error(circuit, error):
     """The circuit with its R*C at code 64 `error` away from the target."""
-    scale = (1 + error) * circuit.params.tau_target / circuit.with_trim(circuit.trim).time_constant()
-    return model.Circuit(circuit.params, circuit.unit_draw, circuit.trim, circuit.offset,
-                         (1 + circuit.rc_error) * scale - 1)
+    scale = (1 + error) * circuit.params.tau_target / circuit.time_constant()
+    return dataclasses.replace(circuit, rc_error=(1 + circuit.rc_error) * scale - 1)
 
 
 def corner_name(path):
