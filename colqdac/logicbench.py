@@ -12,7 +12,6 @@ import tempfile
 from pathlib import Path
 
 from .bench import cpu_seconds
-from .codes import CodeError, load_design
 from .model import PARAMETER_DIR, Circuit, ModelError
 from .model import load as load_parameters
 
@@ -121,24 +120,6 @@ def linear_bank(c_target, step=BANK_STEP, span=BANK_SPAN):
     """C_BB(t) = C0 * (1 + step * (t - t0)), with t0 where the span C(31)/C(0) comes out right."""
     centre = 1 / step - (TRIMS - 1) / (span - 1)
     return tuple(c_target * (1 + step * (trim - centre)) for trim in range(TRIMS)), centre
-
-
-def from_design(design=None, step=BANK_STEP, span=BANK_SPAN):
-    """The trial model from the code generator's design, a linear bank, an ideal reset and a perfect tap.
-
-    TAP sits half a trim step below the level that the target time constant reaches, so it is the
-    level of C_BB = c_target * (1 + step / 2).
-    """
-    if design is None:
-        try:
-            design = load_design()
-        except CodeError as error:
-            raise LogicBenchError(str(error)) from None
-    bank, _ = linear_bank(design.c_bb, step, span)
-    fields = dict(period=design.ts, vrefh=design.vrefh, vrefl=design.vrefl, vcm=design.vcm, g_unit=design.g_unit,
-                  g_load=design.g_load, c_target=design.c_bb, c_bb=bank, v_reset=design.vrefl)
-    draft = TrialModel(tap=design.vcm, **fields)
-    return TrialModel(tap=trial_level(draft, design.c_bb * (1 + step / 2)), **fields)
 
 
 def products(model):

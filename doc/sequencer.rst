@@ -157,9 +157,9 @@ see:
      - 1.6 ns
      - the latch at ss_cold
 
-``from_design()`` builds the same model from the code generator's design with a linear bank, an
-ideal reset and a tap half a step below the target; ``tests/test_logic.py`` uses it for its known
-answers.
+``tests/test_logic.py`` builds its own model for its known answers, with the plan's 9 uS units, a
+linear bank of the drawn span (``linear_bank()``), an ideal reset and a tap half a step below the
+target.
 
 Searches
 ~~~~~~~~
@@ -174,8 +174,8 @@ restart and end right. At +25% the bank is at its end and the search returns tri
 The expected trim comes from ``best_trim()`` in Python, independently of the RTL: the largest trim
 whose BB at the strobe, in closed form over four samples, lies above TAP + offset, or 0 where no trim
 does. Cases that bring any trim within 1 uV of the trip are refused, because the two models could
-then disagree by rounding alone. With the linear bank of ``from_design()`` the halfway products put
-BB as close as about 20 uV to the trip, so the bench's own timing is checked too: a copy of the bench
+then disagree by rounding alone. With the linear bank that the bench first used (commit c794932)
+the halfway products put BB as close as about 20 uV to the trip, so the bench's own timing is checked too: a copy of the bench
 whose comparator read BB half a sample late (0.9 mV lower) gave 13 failures with the product's RTL.
 
 Checks
@@ -296,7 +296,7 @@ Results
 -------
 
 The bench's rows come from the ``make check`` run of commit 7a2165e, with the recorded tt model;
-the other commands ran at commit c794932 with the linear bank of ``from_design()``:
+the other commands ran at commit c794932 with a linear bank built from the code generator's design:
 
 .. list-table::
    :header-rows: 1
