@@ -63,14 +63,21 @@ def deck(path, replace=None):
 
     replace = (old, new): `old` must stand exactly once, as a whole line, in the deck's own text.
     """
+    return edited(path, {replace[0]: [replace[1]]} if replace else {})
+
+
+def edited(path, changes):
+    """A bench deck's expanded lines with whole lines of its own text swapped, {old line: [new lines]}.
+
+    Each old line must stand exactly once in the deck's own text.
+    """
     path = Path(path)
     lines = _read(path)[1:]
-    if replace:
-        old, new = replace
+    for old, new in changes.items():
         where = [n for n, line in enumerate(lines) if line.strip() == old]
         if len(where) != 1:
             raise BenchError(f"{path}: '{old}' stands {len(where)} times, not once")
-        lines[where[0]] = new
+        lines[where[0]:where[0] + 1] = new
     return expand(path, lines=lines)
 
 

@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blockparams
-from .bench import BENCHES, ROOT, BenchError, deck, environment, expand, print_figures, run_deck, search_errors, value
+from .bench import BENCHES, ROOT, BenchError, deck, edited, environment, print_figures, run_deck, search_errors, value
 
 TRIMS = 32
 SEEDS = range(1, 17)
@@ -195,18 +195,6 @@ def mismatch_header(text, seed):
 
 
 # decks
-
-def edited(path, changes):
-    """A deck's expanded lines with whole lines of its own text swapped, {old line: [new lines]}."""
-    path = Path(path)
-    lines = path.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
-    for old, new in changes.items():
-        where = [n for n, line in enumerate(lines) if line.strip() == old]
-        if len(where) != 1:
-            raise BenchError(f"{path}: '{old}' stands {len(where)} times, not once")
-        lines[where[0]:where[0] + 1] = new
-    return expand(path, lines=lines)
-
 
 def offset_deck():
     """The offset deck with its bisection alone."""
