@@ -28,6 +28,7 @@ Rcodein7 ci_low ci7_pin 1k
 
 .control
 tran 0.5n 1.515625u 0 1n
+.include counts.ctl
 
 * tau from three equally spaced points of a settled code-64 exponential, 8 samples apart:
 * at 8, 16 and 24 T before the search, and at 80, 88 and 96 T after it
@@ -61,5 +62,4 @@ let t_reset_level = t_first_on - 0.2n
 meas tran bb_reset find v(bb) at=$&t_reset_level
 let bb_reset_mv = 1000 * (bb_reset - v(vrefl_src)[0])
 print tau_pre tau_post pretrim_error_pct rc_error_pct done_us trim_found bb_reset_mv
-rusage time
 .endc

@@ -11,6 +11,7 @@ Rrstn rstn_src rstn_pin 1k
 .control
 * 45 samples of calibration, then the tone's 307 from the closing reset on, one spare
 tran 0.5n 5.53125u 0 2n
+.include counts.ctl
 .include tone_record.ctl
 
 meas tran t_release when v(rstn_pin)=0.6 rise=1

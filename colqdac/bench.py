@@ -106,6 +106,24 @@ def print_figures(figures):
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
+COUNTS = {"tran_points": "Transient timepoints", "tran_rejected": "Rejected timepoints",
+          "tran_iterations": "Transient iterations", "tran_cpu_s": "Transient analysis time"}
+
+
+def transient_counts(log):
+    """Cost of a deck's last transient from its counts.ctl: timepoints, rejected ones, iterations, CPU."""
+    counts = {}
+    for name, label in COUNTS.items():
+        found = re.findall(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log)
+        if not found:
+            raise BenchError(f"the log does not count '{label}'")
+        try:
+            counts[name] = float(found[-1])
+        except ValueError:
+            raise BenchError(f"{label} = {found[-1]} is not a number") from None
+    return counts
+
+
 def value(log, name):
     """The last number that a log prints as `name = number`."""
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)

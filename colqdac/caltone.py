@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, value
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, transient_counts, value
 from .codes import SEQUENCER_CAPTURE_EDGE
 from .spectrum import PERIOD
 
@@ -24,7 +24,7 @@ def main():
         trim = round(found)
         if not 0 <= trim <= 31 or abs(found - trim) > 0.05:
             raise BenchError(f"the calibration left trim {found}")
-        figures = spectrum.measure(folder, first_edge=(SEQUENCER_CAPTURE_EDGE + 0.5) * PERIOD)
+        figures = spectrum.measure(folder, first_edge=(SEQUENCER_CAPTURE_EDGE + 0.5) * PERIOD) | transient_counts(log)
         noise = run_deck("noise", deck(BENCHES / "noise.sp", (SEARCH_LINE, f"let trim_code = {trim}")),
                          folder, header, netlist)
         figures["psd20m_dbc_hz"] = value(noise, "psd20m_dbc_hz")

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search
+from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search, transient_counts
 
 RESET_TRIM_LINE = "let trim_code = 16"
 
@@ -38,8 +38,8 @@ def main(argv=None):
         if not 0 <= trim <= 31:
             raise BenchError(f"trim {trim} lies outside the bank")
         tone_deck = BENCHES / ("tone_idle.sp" if args.idle else "tone.sp")
-        run_deck("tone", deck(tone_deck, (RESET_TRIM_LINE, f"let trim_code = {trim}")), folder, header, netlist)
-        figures = spectrum.measure(folder)
+        log = run_deck("tone", deck(tone_deck, (RESET_TRIM_LINE, f"let trim_code = {trim}")), folder, header, netlist)
+        figures = spectrum.measure(folder) | transient_counts(log)
     except (BenchError, spectrum.MeasureError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -183,3 +183,23 @@ def test_commands_need_the_signoff_environment(monkeypatch, command):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert command() == 1
+
+
+COUNTS_LOG = """Transient timepoints = 3941
+Accepted timepoints = 3744
+Rejected timepoints = 197
+Transient iterations = 15647
+Transient analysis time = 158.873
+"""
+
+
+def test_transient_counts_read_the_rusage_lines():
+    counts = bench.transient_counts("Doing analysis at TEMP = 27\n" + COUNTS_LOG)
+    assert counts == {"tran_points": 3941, "tran_rejected": 197, "tran_iterations": 15647, "tran_cpu_s": 158.873}
+
+
+@pytest.mark.parametrize("log", ["", COUNTS_LOG.replace("Rejected timepoints = 197\n", ""),
+                                 COUNTS_LOG.replace("15647", "nan?")])
+def test_transient_counts_refuse_a_missing_or_garbled_count(log):
+    with pytest.raises(bench.BenchError):
+        bench.transient_counts(log)
