@@ -1,5 +1,6 @@
 * Supply, references through their source impedance, and the load on BB
 .param tsample=15.625n
+.csparam tsample={tsample}
 
 Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src VDD 1

@@ -1,4 +1,5 @@
-* Apply trim_code to the DUT's trim pins at 2.5 samples, inside the 3 reset samples.
+* Apply trim_code to the DUT's trim pins on the clock's falling edge at 2.5 samples, inside the
+* 3 reset samples.
 * With trim_held = 1 the pins hold the code from the start instead.
 let bit0 = logic_high * (trim_code % 2)
 let bit1 = logic_high * (floor(trim_code / 2) % 2)
@@ -10,8 +11,10 @@ let held1 = bit1 * trim_held
 let held2 = bit2 * trim_held
 let held3 = bit3 * trim_held
 let held4 = bit4 * trim_held
-alter @vt0[pwl] = [ 0 $&held0 39n $&held0 39.1n $&bit0 ]
-alter @vt1[pwl] = [ 0 $&held1 39n $&held1 39.1n $&bit1 ]
-alter @vt2[pwl] = [ 0 $&held2 39n $&held2 39.1n $&bit2 ]
-alter @vt3[pwl] = [ 0 $&held3 39n $&held3 39.1n $&bit3 ]
-alter @vt4[pwl] = [ 0 $&held4 39n $&held4 39.1n $&bit4 ]
+let trim_start = 2.5 * tsample - 50p
+let trim_end = 2.5 * tsample + 50p
+alter @vt0[pwl] = [ 0 $&held0 $&trim_start $&held0 $&trim_end $&bit0 ]
+alter @vt1[pwl] = [ 0 $&held1 $&trim_start $&held1 $&trim_end $&bit1 ]
+alter @vt2[pwl] = [ 0 $&held2 $&trim_start $&held2 $&trim_end $&bit2 ]
+alter @vt3[pwl] = [ 0 $&held3 $&trim_start $&held3 $&trim_end $&bit3 ]
+alter @vt4[pwl] = [ 0 $&held4 $&trim_start $&held4 $&trim_end $&bit4 ]

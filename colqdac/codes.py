@@ -323,6 +323,7 @@ def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=
 
     Sample k is taken by the clock edge at first_edge + k * period: a rising edge for the driver's
     pins (d0..d7, sgn, rsti), a falling edge for the sequencer's (ci0..ci7, si), which have no reset pin.
+    Every change is centred on the clock's opposite edge, so the two share their breakpoints.
     """
     if not len(codes) == len(signs) == len(resets):
         raise CodeError("codes, signs and resets differ in length")
@@ -342,8 +343,8 @@ def pwl_include(codes, signs, resets, period=1 / 64e6, edge=100e-12, first_edge=
         points, level = ["0 0"], 0
         for k, bit in enumerate(bits):
             if bit != level:
-                change = first_edge + k * period - period / 2
-                points.append(f"{change:.6e} {{vdd*{level}}} {change + edge:.6e} {{vdd*{bit}}}")
+                change = first_edge + k * period - period / 2 - edge / 2
+                points.append(f"{change:.12g} {{vdd*{level}}} {change + edge:.12g} {{vdd*{bit}}}")
                 level = bit
         lines.append(f"v{pin}_{name} {pin}_src 0 pwl({' '.join(points)})")
         lines.append(f"r{pin}_{name} {pin}_src {node.format(pin=pin, upper=pin.upper())} 1k")
