@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from colqdac import bench, tapratio
@@ -41,3 +44,10 @@ def test_trials_read_three_trims_and_refuse_fewer_or_garbage():
         tapratio.trials(log.split("\n", 1)[1])
     with pytest.raises(bench.BenchError):
         tapratio.trials(log.replace("0.6265", "nan0"))
+
+
+def test_tap_bench_holds_the_tap_to_its_own_default_ratio():
+    root = Path(__file__).resolve().parent.parent
+    default = re.search(r"\.subckt thr_tap .*alpha=(\S+)", (root / "spice" / "thr_tap.spice").read_text())
+    design = re.search(r"(?m)^\.param alpha=(\S+)", (root / "benches" / "tap.sp").read_text())
+    assert default and design and float(default[1]) == float(design[1])
