@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep model-params model-records crossed results clean
+.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep model-params model-records crossed results profile clean
 
 all: codes cosim layout
 
@@ -86,6 +86,10 @@ model-records:
 # each block's shortest bench at the crossings of the specification's ranges
 crossed: all
 	$(PYTHON) crossed/run.py -j $(JOBS)
+
+# where the CPU of the tone, caltone and cal transients goes, at tt (needs perf)
+profile: all
+	$(PYTHON) doc/cpu_profile.py build/profile doc/cpu_profile.rst
 
 # the datasheet's results table from the folders of the last make check
 results:
