@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/colqdac.toml
 JOBS ?= $(shell nproc)
 
-CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/caltone_pwl.inc
+CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc \
+  build/codes/sequencer_clock.txt build/codes/cal_code_in.txt build/codes/caltone_code_in.txt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
@@ -21,8 +22,14 @@ build/codes/tone_pwl.inc: colqdac/codes.py colqdac/block_params.toml
 build/codes/tone_idle_pwl.inc: colqdac/codes.py colqdac/block_params.toml
 	$(PYTHON) -m colqdac.codes --idle --out $@
 
-build/codes/caltone_pwl.inc: colqdac/codes.py colqdac/block_params.toml
-	$(PYTHON) -m colqdac.codes --sequencer --out $@
+build/codes/sequencer_clock.txt: colqdac/vectors.py
+	$(PYTHON) -m colqdac.vectors clock --out $@
+
+build/codes/cal_code_in.txt: colqdac/vectors.py
+	$(PYTHON) -m colqdac.vectors cal --out $@
+
+build/codes/caltone_code_in.txt: colqdac/vectors.py colqdac/codes.py colqdac/block_params.toml
+	$(PYTHON) -m colqdac.vectors caltone --out $@
 
 cosim: $(COSIM)
 

@@ -2,28 +2,15 @@ colqdac cal: start-up calibration with qdac_seq co-simulated by Verilator, R*C e
 .include bench.inc
 .include ../spice/colqdac.spice
 
-* bench pins of the sequencer: the code engine launches them on rising clock edges through 1 kOhm
-* pre-trim exponential at code 64 in reset from 5 T, reset release at 27 T (done at 70.5 T),
-* code 64 again from 77 T
-Vcodein6 ci6_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd} {25*tsample} {vdd} {25*tsample+100p} 0
-+ {77*tsample} 0 {77*tsample+100p} {vdd})
-Vsignin si_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd} {25*tsample} {vdd} {25*tsample+100p} 0
-+ {77*tsample} 0 {77*tsample+100p} {vdd})
-Vrstn rstn_src 0 pwl(0 0 {27*tsample} 0 {27*tsample+100p} {vdd})
-Rcodein6 ci6_src ci6_pin 1k
-Rsignin si_src si_pin 1k
+* code_in of the sequencer, launched on rising edges: code 64 with sign high in reset from 5 T (the
+* untrimmed exponential), and again from 77 T, after done at 70.5 T (colqdac.vectors)
+acodein [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi] cal_code_in
+.model cal_code_in d_source(input_file="$ROOT/build/codes/cal_code_in.txt")
+
+* reset release on the rising edge at 27 T
+Vrstn rstn_src 0 pwl(0 0 {27*tsample-50p} 0 {27*tsample+50p} {vdd})
 Rrstn rstn_src rstn_pin 1k
-Ccodein6 ci6_pin 0 2f
-Csignin si_pin 0 2f
 Crstn rstn_pin 0 2f
-Vcodein_low ci_low 0 0
-Rcodein0 ci_low ci0_pin 1k
-Rcodein1 ci_low ci1_pin 1k
-Rcodein2 ci_low ci2_pin 1k
-Rcodein3 ci_low ci3_pin 1k
-Rcodein4 ci_low ci4_pin 1k
-Rcodein5 ci_low ci5_pin 1k
-Rcodein7 ci_low ci7_pin 1k
 .include sequencer.inc
 
 .control

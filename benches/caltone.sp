@@ -1,10 +1,13 @@
 colqdac caltone: reset release, calibration with qdac_seq, then the tone's codes through qdac_seq, one transient
 .include bench.inc
 .include ../spice/colqdac.spice
-.include ../build/codes/caltone_pwl.inc
 
-* reset release on the rising edge at 5 T; the tone's code_in follows the calibration
-Vrstn rstn_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd})
+* the tone's code_in after the calibration, launched on rising edges
+acodein [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi] caltone_code_in
+.model caltone_code_in d_source(input_file="$ROOT/build/codes/caltone_code_in.txt")
+
+* reset release on the rising edge at 5 T
+Vrstn rstn_src 0 pwl(0 0 {5*tsample-50p} 0 {5*tsample+50p} {vdd})
 Rrstn rstn_src rstn_pin 1k
 .include sequencer.inc
 

@@ -1,14 +1,22 @@
-* qdac_seq in d_cosim (Verilator) between the bench's pins ci0_pin..ci7_pin, si_pin, rstn_pin and the block
+* qdac_seq in d_cosim (Verilator) between the bench's digital code_in (dci7..dci0, dsi, set by the deck),
+* the block's CMP and the bench's rstn_pin, and the block's pins
 * The wrapper's vectors are wired most significant bit first, and its digital nodes need names
 * of their own, apart from the analog pins they follow.
-abin [ci7_pin ci6_pin ci5_pin ci4_pin ci3_pin ci2_pin ci1_pin ci0_pin si_pin CMP rstn_pin CLK]
-+ [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi dcmp drstn dclk] to_logic
+abin [CMP rstn_pin] [dcmp drstn] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* The sequencer's clock is the bench clock's own digital copy, so no bridge stands in the clock path.
+* Its edges, and the code_in that the decks launch, sit where the bench clock's edges start, less the
+* co-simulation's delay, so the outputs ramp exactly with the clock's falling edge and every event
+* shares a breakpoint of the clock (colqdac.vectors).
+aclock [dclk] sequencer_clock
+.model sequencer_clock d_source(input_file="$ROOT/build/codes/sequencer_clock.txt")
+
 adut [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi dcmp drstn dclk]
 + [dspare dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dt4 dt3 dt2 dt1 dt0 dbbrst dcmpen ddone] null seq
 * qdac_seq changes its outputs on the falling edge, half a sample away from the driver's
-* rising edge on either side, so the delay is a token 10 ps and the timing does not rest on it.
-.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=10p
+* rising edge on either side, so the delay is a token 1 ps and the timing does not rest on it.
+.model seq d_cosim simulation="$ROOT/build/cosim/qdac_seq_cosim.so" delay=1p
 about [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dsign dbbrst dcmpen dt4 dt3 dt2 dt1 dt0 ddone]
 + [d7_src d6_src d5_src d4_src d3_src d2_src d1_src d0_src sgn_src rsti_src stbi_src
 + t4_seq t3_seq t2_seq t1_seq t0_seq done_pin] to_analog

@@ -192,13 +192,20 @@ def test_missing_block_parameters_fail(tmp_path):
 def test_pwl_include_edges():
     text = codes.pwl_include([0, 3, 1], [0, 1, 1], [1, 0, 0], period=10e-9, edge=100e-12)
     lines = {line.split()[0]: line for line in text.split("\n") if line.startswith("v")}
-    # d0 rises for sample 1 at its falling clock edge, 15 ns, and stays high
-    assert "1.500000e-08 {vdd*0} 1.510000e-08 {vdd*1}" in lines["vd0_tone"]
-    assert "2.5" not in lines["vd0_tone"]
-    # d1 falls for sample 2 at 25 ns
-    assert "2.500000e-08 {vdd*1} 2.510000e-08 {vdd*0}" in lines["vd1_tone"]
+    # d0 rises for sample 1 on its falling clock edge at 15 ns, centred on it, and stays high
+    assert "1.495e-08 {vdd*0} 1.505e-08 {vdd*1}" in lines["vd0_tone"]
+    assert "2.49" not in lines["vd0_tone"]
+    # d1 falls for sample 2 on the falling edge at 25 ns
+    assert "2.495e-08 {vdd*1} 2.505e-08 {vdd*0}" in lines["vd1_tone"]
     # reset is high from the start and falls for sample 1
-    assert lines["vrsti_tone"].startswith("vrsti_tone rsti_src 0 pwl(0 0 5.000000e-09 {vdd*0} 5.100000e-09 {vdd*1}")
+    assert lines["vrsti_tone"].startswith("vrsti_tone rsti_src 0 pwl(0 0 4.95e-09 {vdd*0} 5.05e-09 {vdd*1}")
+
+
+def test_pwl_include_times_are_exact():
+    # sample 1000 at 64 MS/s: a six-digit time would land 0.5 ps off the clock's own breakpoint
+    text = codes.pwl_include([0] * 1000 + [1], [1] * 1001, [0] * 1001, period=1 / 64e6, edge=100e-12)
+    change = 1001 / 64e6 - 0.5 / 64e6 - 50e-12
+    assert f"{change:.12g} {{vdd*0}}" in text
 
 
 @pytest.mark.parametrize("codes_in", [[256], [-1]])
@@ -211,18 +218,6 @@ def test_cli_writes_include(tmp_path):
     out = tmp_path / "tone.inc"
     assert codes.main(["--out", str(out)]) == 0
     assert out.read_text().count("pwl(") == 10
-
-
-def test_sequencer_pins_take_the_codes_after_the_calibration(tmp_path):
-    text = codes.pwl_include([0, 3, 1], [0, 1, 1], [1, 0, 0], period=10e-9, edge=100e-12, first_edge=450e-9,
-                             name="caltone", pins="sequencer")
-    lines = {line.split()[0]: line for line in text.split("\n") if line.startswith(("v", "r"))}
-    # ci0 rises for sample 1, taken at 460 ns, half a sample before
-    assert "4.550000e-07 {vdd*0} 4.551000e-07 {vdd*1}" in lines["vci0_caltone"]
-    assert lines["rci0_caltone"] == "rci0_caltone ci0_src ci0_pin 1k"
-    assert "vsi_caltone" in lines and not any("rsti" in name for name in lines)
-    with pytest.raises(codes.CodeError):
-        codes.pwl_include([0], [0], [0], pins="engine")
 
 
 def test_cli_fails_on_missing_parameters(tmp_path):
