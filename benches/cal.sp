@@ -14,7 +14,7 @@ Crstn rstn_pin 0 2f
 .include sequencer.inc
 
 .control
-tran 0.5n 1.515625u 0 1n
+tran 0.5n 1.515625u 0 2n
 .include counts.ctl
 
 * tau from three equally spaced points of a settled code-64 exponential, 8 samples apart:
