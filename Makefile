@@ -112,12 +112,25 @@ test:
 
 # every check: sign-off of each configuration, the open items, then the tests
 check: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -O -j 2 signoff-whole signoff-blocks
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
+
+# The whole block's configuration takes three quarters of the cores and the drawn blocks' own
+# configurations, one after another, the rest. The blocks' runs then fill the cores that the
+# whole block's last long runs, which start late in its order, would leave idle.
+WHOLE_JOBS := $(shell n=$$(( $(JOBS) * 3 / 4 )); echo $$(( n > 0 ? n : 1 )))
+BLOCK_JOBS := $(shell n=$$(( $(JOBS) - $(WHOLE_JOBS) )); echo $$(( n > 0 ? n : 1 )))
+BLOCK_CONFIGS := $(filter-out signoff/colqdac.toml %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: signoff-whole signoff-blocks
+signoff-whole:
+	$(SIGNOFF) run signoff/colqdac.toml -j $(WHOLE_JOBS)
+
+signoff-blocks:
+	@for config in $(BLOCK_CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(BLOCK_JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build
