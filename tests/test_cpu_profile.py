@@ -67,3 +67,11 @@ def test_shares_fail_without_an_ngspice_process_or_a_report(monkeypatch, stdout,
     monkeypatch.setattr(cpu_profile.subprocess, "run", fake_report(stdout, code))
     with pytest.raises(cpu_profile.ProfileError):
         cpu_profile.shares("x.perf")
+
+
+def test_mos_share_splits_the_model_and_maths_by_instances():
+    shares = {"psp103.osdi": 0.5, "libm.so.6": 0.1, "ngspice": 0.4}
+    mos = {"qdac_driver": 100, "qdac_array": 300}
+    assert cpu_profile.mos_share(shares, mos, "qdac_driver") == pytest.approx(0.15)
+    assert cpu_profile.mos_share(shares, mos, "qdac_array") == pytest.approx(0.45)
+    assert cpu_profile.mos_share(shares, {"qdac_driver": 0}, "qdac_driver") == 0
