@@ -11,15 +11,16 @@ X1 VDD 0 VREFH VREFL BB CLK 0 0 0 0 0 0 D6 D7 SGN 0 0 0 0 0 0 0 CMP colqdac
 * BB held by the bench, so that its current is the charge that the array and the load deliver
 Vhold BB 0 dc 0.6
 
-* Sample k is retimed by the rising edge at (k + 1) T; the pins change half a sample before.
+* Sample k is retimed by the rising edge at (k + 1) T; the pins change half a sample before,
+* centred on the clock's falling edge.
 * code 64 to VREFH in samples 4 to 6 and to VREFL in 9 to 11; code 192 to VREFH in 14 and 15,
 * then straight to VREFL in 16 and 17; code 0 elsewhere
-Vd6 d6_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {7.5*tsample} {vdd} {7.5*tsample+100p} 0
-+ {9.5*tsample} 0 {9.5*tsample+100p} {vdd} {12.5*tsample} {vdd} {12.5*tsample+100p} 0
-+ {14.5*tsample} 0 {14.5*tsample+100p} {vdd} {18.5*tsample} {vdd} {18.5*tsample+100p} 0)
-Vd7 d7_src 0 pwl(0 0 {14.5*tsample} 0 {14.5*tsample+100p} {vdd} {18.5*tsample} {vdd} {18.5*tsample+100p} 0)
-Vsgn sgn_src 0 pwl(0 0 {4.5*tsample} 0 {4.5*tsample+100p} {vdd} {7.5*tsample} {vdd} {7.5*tsample+100p} 0
-+ {14.5*tsample} 0 {14.5*tsample+100p} {vdd} {16.5*tsample} {vdd} {16.5*tsample+100p} 0)
+Vd6 d6_src 0 pwl(0 0 {4.5*tsample-50p} 0 {4.5*tsample+50p} {vdd} {7.5*tsample-50p} {vdd} {7.5*tsample+50p} 0
++ {9.5*tsample-50p} 0 {9.5*tsample+50p} {vdd} {12.5*tsample-50p} {vdd} {12.5*tsample+50p} 0
++ {14.5*tsample-50p} 0 {14.5*tsample+50p} {vdd} {18.5*tsample-50p} {vdd} {18.5*tsample+50p} 0)
+Vd7 d7_src 0 pwl(0 0 {14.5*tsample-50p} 0 {14.5*tsample+50p} {vdd} {18.5*tsample-50p} {vdd} {18.5*tsample+50p} 0)
+Vsgn sgn_src 0 pwl(0 0 {4.5*tsample-50p} 0 {4.5*tsample+50p} {vdd} {7.5*tsample-50p} {vdd} {7.5*tsample+50p} 0
++ {14.5*tsample-50p} 0 {14.5*tsample+50p} {vdd} {16.5*tsample-50p} {vdd} {16.5*tsample+50p} 0)
 Rd6 d6_src D6 1k
 Rd7 d7_src D7 1k
 Rsgn sgn_src SGN 1k
@@ -31,7 +32,7 @@ let level_index = 0
 while level_index < 3
   let level = 0.4 + 0.2 * level_index
   alter vhold dc = $&level
-  tran 0.1n 315n 0 0.5n
+  tran 0.1n 315n 0 2n
 
   * sample k spans the rising edges at (k + 1) T and (k + 2) T
   meas tran q3 integ i(vhold) from=62.5n to=78.125n
