@@ -9,7 +9,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep model-params model-records crossed results clean
+.PHONY: all tone test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results clean
 
 all: codes cosim layout
 
@@ -30,6 +30,20 @@ layout: $(LAYOUT)
 
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
+
+# the array and the bank abutted as in the macro: BB straps joined, DRC and LVS of the pair
+bb-join: build/layout/bb_join.gds
+	$(SIGNOFF) run layout/checks/bb_join.toml --only drc,lvs -j 2
+
+build/layout/bb_join.gds: layout/bb_join.py $(LAYOUT)
+	$(PYTHON) layout/bb_join.py build/layout
+
+# the array's DNL at tt with wire resistance beside capacitance only, recorded in doc/array_rc.rst
+array-rc: layout
+	mkdir -p build/array_rc
+	$(SIGNOFF) sim signoff/qdac_array.toml array --corner tt --samples 0 --out build/array_rc/c > build/array_rc/c.log
+	$(SIGNOFF) sim rcx/qdac_array.toml array --corner tt --samples 0 --out build/array_rc/rc > build/array_rc/rc.log
+	$(PYTHON) doc/array_rc.py build/array_rc/c build/array_rc/rc doc/array_rc.rst
 
 # pictures of the drawn blocks for the docs
 layout-png: doc/qdac_array.png doc/cbb_bank.png

@@ -158,7 +158,7 @@ Layout
      - Checks
    * - ``qdac_array``
      - 16 x 16 units of 11.0 x 24.4 um with the dummy ring and straps
-     - 0.095 mm² (limit 0.1)
+     - 0.094 mm² (limit 0.1)
      - DRC clean, LVS match of 768 devices and 21 ports
    * - ``cbb_bank``
      - 8 x 8 tiles at 27.6 um pitch and the switch strip
@@ -166,10 +166,14 @@ Layout
      - DRC clean, LVS match
 
 In the array, each row carries only its own bit's gp and gn lines, joined on Metal3 straps on the west
-side, and the BB ends of the units join a Metal2 spine that leaves on the east side, toward the bank.
+side. Each row's Metal2 BB line runs east to a via stack onto the BB spine, a TopMetal1 strap 8 um
+wide over the east column of the ring (0.82 Ohm from the first row to the last). The spine forms the
+array's east edge, and the bank's BB strap, 6 um of TopMetal1 joined to the top plates, forms the
+bank's west edge, so the two join along the bank's whole height when the blocks abut (``make bb-join``).
 No gate line or switch node runs over an rppd body or the BB spine, which ``layout/qdac_array.py``
 checks on its own shapes. The ring's bodies carry no resistor recognition layer, so they are no
-devices. In the bank, the outer ring of tiles is fixed, so every trim tile has the same neighbours.
+devices, and each is tied to VSS through one contact head, so none is a floating net. In the bank, the
+outer ring of tiles is fixed, so every trim tile has the same neighbours.
 
 .. image:: qdac_array.png
 

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut on transistors, with its cause and the fix.
-All runs named here are schematic simulations.
+Runs are schematic simulations unless an entry names the extracted layout.
 
 Driver from standard-cell flops was too slow to simulate
 --------------------------------------------------------
@@ -200,3 +200,55 @@ The driver's gate edges differ from bit to bit (bit 7's PMOS turns on 86 ps afte
 charge in its first sample than C_on alone says. The model now adds g·d_b to C_on and C_off for each
 bit, with d_b from the edges deck in ``modelparams``, and the sweep at tt agrees with the five
 transistor points to 2.3 dB.
+
+BB spine on Metal2
+------------------
+
+The first drawing joined the rows' BB lines on a Metal2 spine 1 um wide and 32 Ohm end to end. A mesh
+solve put the DNL at the 127 to 128 carry at +0.69 LSB with BB taken from one end, and the
+capacitance-only extraction of CI can't show it. The spine is now TopMetal1, 8 um wide over the east
+column of the ring (0.82 Ohm across the rows), with a via stack from every row's BB line. It forms
+the array's east edge, and the bank's 6 um TopMetal1 strap forms the bank's west edge, so the two join
+along the bank's height when the blocks abut. ``make array-rc`` records the DNL on the array extracted
+with wire resistance in ``doc/array_rc.rst``: 0.301 LSB at worst against 0.216 LSB with capacitance
+only, at tt. A DC solve of the extracted BB network puts the BB wiring's own share at 0.018 LSB, so
+most of that change comes from the resistance of the other nets (references and gate lines), which
+is not attributed yet.
+
+Ring bodies were floating nets
+------------------------------
+
+The ring's dummy bodies were bare poly without heads, so Magic extracted each as a net of its own,
+which signoff holds with a 1e15 Ohm resistor. The extracted array had 68 such ring nets beside the
+256 bodies of the units. Each ring body is now a copy of the unit's rppd without its resistor layers,
+and one of its contact heads is joined to a VSS rail by Metal1 (the rows' rails run east under the
+ring, and the north row of the ring has a rail of its own). The extracted array went from 601 nets and
+4,478 capacitors to 533 nets and 4,141 capacitors, and its figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - floating ring
+     - ring on VSS
+   * - array_dnl at tt, no mismatch
+     - 0.2150 LSB
+     - 0.2159 LSB
+   * - array_dnl, worst of 30 seeds
+     - 0.3002 LSB (seed 28)
+     - 0.3028 LSB (seed 28)
+   * - CPU of one array run at tt, four runs side by side
+     - 47.6 to 50.8 s (mean 49.4 s)
+     - 49.0 to 52.1 s (mean 50.1 s)
+
+The DNL moved by +0.0009 LSB at tt and by -0.002 to +0.006 LSB across the seeds, well inside the
+0.015 LSB that the bench's reltol of 1e-4 allows. The CPU time is unchanged within its run-to-run
+spread, so the 68 nets were not where the array run spends its time.
+
+LVS of the abutted array and bank found VDD open
+------------------------------------------------
+
+The first LVS of the abutted pair (``make bb-join``) reported the port VDD open, because each block
+labels its own VDD and nothing inside the pair joins them. The macro routes VDD to both blocks, so the
+pair's configuration (``layout/checks/bb_join.toml``) lists VDD as joined by the level above. BB is not
+listed there, so the LVS match shows that the two straps form one net.

@@ -29,6 +29,7 @@ TRACK_W = 1.0
 TRUNK_W = 0.8
 TRUNK_PITCH = 1.6
 BAR_W = 1.0
+BB_STRAP = (-8.0, -2.0)  # TopMetal1 along the west edge, abutting the array's BB spine
 
 
 def tile_grid():
@@ -124,14 +125,15 @@ def draw():
     bb_x = keeper_x + 2.0
     east_edge = bb_x + 2.2
 
-    # top plates: TopMetal1 mesh, west entry bar and east bar
-    drawing.box("TopMetal1", -5.0, low, -2.0, high)
+    # top plates: TopMetal1 mesh, the west strap and the east bar
+    west, strap_east = BB_STRAP
+    drawing.box("TopMetal1", west, low, strap_east, high)
     drawing.box("TopMetal1", bb_x - 1.5, low, bb_x + 1.5, high)
     for index in range(8):
         centre = index * PITCH + TILE / 2
-        drawing.box("TopMetal1", -5.0, centre - 1.5, bb_x + 1.5, centre + 1.5)
+        drawing.box("TopMetal1", west, centre - 1.5, bb_x + 1.5, centre + 1.5)
         drawing.box("TopMetal1", centre - 1.5, low, centre + 1.5, high)
-    drawing.label("TopMetal1", "BB", -5.0, high - 6.0, -2.0, high - 3.0)
+    drawing.label("TopMetal1", "BB", west, low, strap_east, high)
 
     # trim bottom plates: a Metal4 track a step and row, under the tiles, to its trunk
     track_ends = {step: [] for step in range(5)}

@@ -34,10 +34,23 @@ VREFL_STRAP = (12.0, 13.0)       # Metal4, over the bodies
 VREFH_STRAP = (17.0, 18.0)
 BB_LINE = (23.66, 24.06)         # Metal2, north of the bodies
 
-# west straps, one per gate line and supply, and the BB spine on the east
+# west straps, one per gate line and supply
 STRAP_X0, STRAP_PITCH, STRAP_WIDTH = -9.8, 1.2, 0.3
 WEST_STRAPS = ["VSS", "VDD"] + [f"{kind}{bit}" for bit in range(7, -1, -1) for kind in ("gn", "gp")]
-SPINE_X = (COLUMNS * PITCH_X + 13.0, COLUMNS * PITCH_X + 14.0)
+
+# BB spine on TopMetal1 over the east ring, 8 um wide: 366 um between the first and last
+# row at 18 mOhm/sq is 0.82 Ohm. Its east edge is the array's, so the bank's west strap
+# abuts it along the bank's height.
+SPINE_X = (COLUMNS * PITCH_X + 4.6, COLUMNS * PITCH_X + 12.6)
+SPINE_Y = (-PITCH_Y + RPPD_Y - 0.6, ROWS * PITCH_Y + RPPD_Y + 15.6)
+STACK_X = (SPINE_X[0] + 1.0, SPINE_X[1] - 1.0)
+STACK_HALF = 0.5
+
+# contact heads of a ring body, and the east end of the VSS rails that reach the ring
+SOUTH_HEAD = (RPPD_X + 0.25, RPPD_Y - 0.28)
+NORTH_HEAD = (RPPD_X + 9.77, RPPD_Y + 15.265)
+RAIL_EAST = COLUMNS * PITCH_X + RPPD_X + 10.0
+TIE_WIDTH = 0.3
 
 VIA = 0.19
 SALBLOCK = (28, 0)
@@ -88,7 +101,7 @@ class Drawing:
 
     def shape(self, layer, shape, net=None):
         self.top.shapes(kit.layer(self.layout, layer)).insert(shape)
-        if net is not None and layer.startswith("Metal"):
+        if net is not None and layer.startswith(("Metal", "TopMetal")):
             self.nets[net].insert(shape)
 
     def via(self, name, x, y, net, landing=True):
@@ -99,6 +112,17 @@ class Drawing:
         if landing:
             self.shape(lower, centred(x, y, 0.29), net)
             self.shape(upper, centred(x, y, 0.29), net)
+
+    def cuts(self, name, x1, y1, x2, y2, size=VIA, space=0.29, margin=0.06):
+        """An array of cuts on layer `name`, centred in the box."""
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
+        ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
+        left = (x1 + x2 - (nx - 1) * pitch) / 2
+        bottom = (y1 + y2 - (ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.shape(name, centred(left + i * pitch, bottom + j * pitch, size))
 
     def pin(self, layer, shape, name):
         self.shape(layer, shape, name)
@@ -111,13 +135,16 @@ def pcell_shapes(layout, cell, layer):
 
 
 def dummy_body(layout, rppd):
-    """The unit's rppd body as bare poly: no PolyRes or EXTBlock, no heads, so no device and no net."""
+    """A copy of the unit's rppd with its body as plain poly: no resistor layers, so no device.
+
+    Both heads keep their contacts, so the body is a wire that the ring ties to VSS.
+    """
     cell = layout.create_cell("qdac_array_dummy")
     body = pcell_shapes(layout, rppd, "PolyRes")
-    cell.shapes(kit.layer(layout, "GatPoly")).insert(body)
-    cover = body.sized(kit.um(0.2))
-    cell.shapes(kit.layer(layout, "pSD")).insert(cover)
-    cell.shapes(layout.layer(*SALBLOCK)).insert(cover)
+    cell.shapes(kit.layer(layout, "GatPoly")).insert(body + pcell_shapes(layout, rppd, "GatPoly"))
+    for name in ("pSD", "Cont", "Metal1"):
+        cell.shapes(kit.layer(layout, name)).insert(pcell_shapes(layout, rppd, name))
+    cell.shapes(layout.layer(*SALBLOCK)).insert(db.Region(rppd.begin_shapes_rec(layout.layer(*SALBLOCK))))
     return cell, body
 
 
@@ -200,7 +227,7 @@ def draw_row(drawing, row):
     y0 = row * PITCH_Y
     east = COLUMNS * PITCH_X
 
-    drawing.shape("Metal1", box(strap_x("VSS")[0], y0 + VSS_RAIL[0], east, y0 + VSS_RAIL[1]), "VSS")
+    drawing.shape("Metal1", box(strap_x("VSS")[0], y0 + VSS_RAIL[0], RAIL_EAST, y0 + VSS_RAIL[1]), "VSS")
     drawing.via("Via1", sum(strap_x("VSS")) / 2, y0 + sum(VSS_RAIL) / 2, "VSS", landing=False)
     drawing.via("Via2", sum(strap_x("VSS")) / 2, y0 + sum(VSS_RAIL) / 2, "VSS", landing=False)
     drawing.shape("Metal2", box(strap_x("VSS")[0], y0 + VSS_RAIL[0], strap_x("VSS")[1], y0 + VSS_RAIL[1]), "VSS")
@@ -227,7 +254,15 @@ def draw_row(drawing, row):
         for column in range(COLUMNS):
             drawing.shape("Via3", centred(column * PITCH_X + sum(stripe) / 2, y0 + sum(strap) / 2, VIA))
 
-    drawing.shape("Metal2", box(RPPD_X + 9.4, y0 + BB_LINE[0], SPINE_X[1], y0 + BB_LINE[1]), "BB")
+    # BB line east to a stack of vias up to the spine
+    drawing.shape("Metal2", box(RPPD_X + 9.4, y0 + BB_LINE[0], STACK_X[1], y0 + BB_LINE[1]), "BB")
+    centre = y0 + sum(BB_LINE) / 2
+    low, high = centre - STACK_HALF, centre + STACK_HALF
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        drawing.shape(metal, box(STACK_X[0], low, STACK_X[1], high), "BB")
+    for cut in ("Via2", "Via3", "Via4"):
+        drawing.cuts(cut, STACK_X[0], low, STACK_X[1], high)
+    drawing.cuts("TopVia1", STACK_X[0], low, STACK_X[1], high, size=0.42, space=0.42, margin=0.1)
 
 
 def draw():
@@ -249,14 +284,7 @@ def draw():
         for column in range(COLUMNS):
             draw_unit(drawing, cells, row, column)
 
-    # ring of dummy bodies, one pitch out on every side
-    for row in range(-1, ROWS + 1):
-        for column in range(-1, COLUMNS + 1):
-            if 0 <= row < ROWS and 0 <= column < COLUMNS:
-                continue
-            place = db.Trans(db.Vector(kit.um(column * PITCH_X + RPPD_X), kit.um(row * PITCH_Y + RPPD_Y)))
-            drawing.top.insert(db.CellInstArray(dummy.cell_index(), place))
-            drawing.bodies.insert(dummy_poly.transformed(place))
+    draw_ring(drawing, dummy, dummy_poly)
 
     # reference stripes, full height
     top = (ROWS - 1) * PITCH_Y + VREFH_STRAP[1]
@@ -280,8 +308,7 @@ def draw():
         drawing.pin("Metal3", box(left, span[0] - 0.1, right, span[1] + 0.1), name)
 
     # BB spine on the east, and the reference ports on the north row's straps
-    first, last = BB_LINE[0], (ROWS - 1) * PITCH_Y + BB_LINE[1]
-    drawing.pin("Metal2", box(SPINE_X[0], first, SPINE_X[1], last), "BB")
+    drawing.pin("TopMetal1", box(SPINE_X[0], SPINE_Y[0], SPINE_X[1], SPINE_Y[1]), "BB")
     east = COLUMNS * PITCH_X
     for strap, net in ((VREFL_STRAP, "VREFL"), (VREFH_STRAP, "VREFH")):
         y = (ROWS - 1) * PITCH_Y
@@ -289,6 +316,34 @@ def draw():
 
     check_coupling(drawing)
     return layout
+
+
+def draw_ring(drawing, dummy, dummy_poly):
+    """Dummy bodies one pitch out on every side, each joined to a VSS rail by Metal1.
+
+    The south row reaches up from its north heads to row 0's rail, the north row down from its
+    south heads to a rail of its own, and the west and east columns down to their row's rail.
+    """
+    # north rail, joined to row 15's just east of the west straps
+    west = STRAP_X0 + 0.1
+    drawing.shape("Metal1", box(west, ROWS * PITCH_Y + VSS_RAIL[0], RAIL_EAST, ROWS * PITCH_Y + VSS_RAIL[1]), "VSS")
+    drawing.shape("Metal1", box(west, (ROWS - 1) * PITCH_Y + VSS_RAIL[0], west + 2 * TIE_WIDTH,
+                                ROWS * PITCH_Y + VSS_RAIL[1]), "VSS")
+
+    for row in range(-1, ROWS + 1):
+        for column in range(-1, COLUMNS + 1):
+            if 0 <= row < ROWS and 0 <= column < COLUMNS:
+                continue
+            x0, y0 = column * PITCH_X, row * PITCH_Y
+            place = db.Trans(db.Vector(kit.um(x0 + RPPD_X), kit.um(y0 + RPPD_Y)))
+            drawing.top.insert(db.CellInstArray(dummy.cell_index(), place))
+            drawing.bodies.insert(dummy_poly.transformed(place))
+
+            if row < 0:
+                x, y, rail = x0 + NORTH_HEAD[0], y0 + NORTH_HEAD[1], sum(VSS_RAIL) / 2
+            else:
+                x, y, rail = x0 + SOUTH_HEAD[0], y0 + SOUTH_HEAD[1], y0 + sum(VSS_RAIL) / 2
+            drawing.shape("Metal1", box(x - TIE_WIDTH / 2, y, x + TIE_WIDTH / 2, rail), "VSS")
 
 
 def check_coupling(drawing):
