@@ -9,9 +9,16 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/calt
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results clean
+.PHONY: all setup tone tone-mismatch test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results clean
 
 all: codes cosim layout
+
+# Python packages of the scripts, the tests and the flow's own scripts, installed when one is missing
+PYTHON_PACKAGES := numpy matplotlib pytest pyyaml klayout
+
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, yaml, klayout" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 codes: $(CODES)
 
@@ -54,9 +61,14 @@ doc/%.png: build/layout/%.gds doc/layout_png.py
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim
 
-# main job: the tone at the typical corner
-tone: all
-	$(SIGNOFF) sim $(CONFIG) tone --corner tt
+# main job: one tone run at the typical corner, its figures, waveform and plots in build/tone
+tone: setup all
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0 --out build/tone
+	$(PYTHON) doc/plots.py build/tone/spec/tone/tt "tt, extracted array and bank" --out build/tone
+
+# the tone with the five mismatch seeds at tt, in build/tone_mismatch
+tone-mismatch: setup all
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 5 -j 2 --out build/tone_mismatch
 
 # block figures for the code generator and the model, at tt
 block-params: all
@@ -88,7 +100,7 @@ colqdac/model_params/%.toml:
 	  grep -v '^# Written by' build/model_params/$*/spec/modelparams/$*/model_params.toml; } > $@
 
 # long records of the model: HD3 against R*C error, calibration residual, two tones, out-of-band floor
-model-records:
+model-records: setup
 	$(PYTHON) -m colqdac.records parameters $(MODEL_PARAMS) --table doc/model_params.rst
 	$(PYTHON) -m colqdac.records sweep colqdac/model_params/tt.toml --transistor doc/hd3_sweep_extracted.rst \
 	  --table doc/model_sweep.rst --png doc/model_sweep.png
@@ -110,11 +122,11 @@ results:
 flow:
 	$(PYTHON) -m colqdac.flow
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every check: sign-off of each configuration, the open items, then the tests
-check: all
+check: setup all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

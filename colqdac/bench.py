@@ -16,6 +16,14 @@ BENCHES = ROOT / "benches"
 INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)""", re.I)
 
 
+# What signoff sets for every command bench: the run's files, the corner and the seed
+SIGNOFF_VARIABLES = frozenset({"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "RES", "CAP", "HBT",
+                               "SEED"})
+
+# params of every [[corner]] in signoff/ and crossed/
+CORNER_PARAMETERS = frozenset({"VREFH", "VREFL", "VCM"})
+
+
 class BenchError(RuntimeError):
     """A deck that could not be built or run."""
 
@@ -26,6 +34,22 @@ def environment():
         return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as error:
         raise BenchError(f"{error} is not set; signoff runs this bench") from None
+
+
+def check_parameters(known, environ=None):
+    """Refuse a parameter that the bench does not take, before anything runs.
+
+    signoff passes `--at name=value` as SIGNOFF_NAME, so a misspelt name would otherwise be
+    ignored and the run would go on at the default.
+    """
+    environ = os.environ if environ is None else environ
+    allowed = SIGNOFF_VARIABLES | CORNER_PARAMETERS | {name.upper() for name in known}
+    unknown = sorted(name[len("SIGNOFF_"):] for name in environ
+                     if name.startswith("SIGNOFF_") and name[len("SIGNOFF_"):] not in allowed)
+    if unknown:
+        takes = ", ".join(sorted(name.lower() for name in known)) or "none"
+        raise BenchError(f"unknown parameter {', '.join(name.lower() for name in unknown)} (--at); "
+                         f"this bench takes {takes}")
 
 
 def _read(path):

@@ -215,16 +215,21 @@ def conductance(design, v_start, v_target, sign, code_guess=64.0):
 
 
 def next_code(design, v_bb, v_target, previous):
-    """(code, sign, V at the end of the sample) for one sample, rounded, clipped and predicted.
+    """(code, sign, V at the end of the sample) for one sample, rounded and predicted.
 
-    Sign is high when the load alone, after every unit has left, would end below the target.
+    Sign is high when the load alone, after every unit has left, would end below the target. A
+    target that needs more than the full array is refused, because clipped codes lag the target
+    for the rest of the record.
     """
     v_free = v_bb + transition_step(design, v_bb, previous, 0, 0)
     sign = int(v_target > segment(design, v_free, 0, 0))
     code = previous[0]
     for _ in range(4):
         v_start = v_bb + transition_step(design, v_bb, previous, code, sign)
-        units = min(FULL_SCALE, design.units(conductance(design, v_start, v_target, sign, code), sign))
+        units = design.units(conductance(design, v_start, v_target, sign, code), sign)
+        if units > FULL_SCALE + 0.5:
+            need = f"{units:.1f} units" if math.isfinite(units) else f"over {4 * FULL_SCALE} units"
+            raise CodeError(f"needs {need} and the array has {FULL_SCALE}")
         new = int(max(0, round(units)))
         if new == code:
             break
@@ -243,8 +248,13 @@ def generate(design, targets, v_start):
             raise CodeError(f"target {value} V lies outside the references")
     codes, signs, predicted = [], [], []
     v_bb, previous = float(v_start), (0, 0)
-    for target in targets:
-        code, sign, v_bb = next_code(design, v_bb, float(target), previous)
+    for index, target in enumerate(targets):
+        try:
+            code, sign, v_bb = next_code(design, v_bb, float(target), previous)
+        except CodeError as error:
+            raise CodeError(f"sample {index}, from {v_bb:.4f} V to {float(target):.4f} V, {error}: the target "
+                            f"moves faster than the array can follow with C_BB {design.c_bb * 1e12:.3g} pF "
+                            f"and G_u {design.g_unit * 1e6:.3g} uS") from None
         previous = (code, sign)
         codes.append(code)
         signs.append(sign)
@@ -358,9 +368,13 @@ def main(argv=None):
     start.add_argument("--idle", action="store_true", help="start from the settled idle state at code 0, without reset")
     start.add_argument("--sequencer", action="store_true", help="drive the sequencer's code_in after its calibration")
     args = parser.parse_args(argv)
+    out = Path(args.out)
+    if out.is_dir():
+        print(f"error: --out {out} is a folder; give the include file to write", file=sys.stderr)
+        return 2
     try:
         design = load_design(args.params)
-        codes, signs, resets, _ = tone_codes(design, idle=args.idle)
+        codes, signs, resets, predicted = tone_codes(design, idle=args.idle)
         if args.sequencer:
             text = pwl_include(codes, signs, resets, first_edge=SEQUENCER_CAPTURE_EDGE / design.fs,
                                name="caltone", pins="sequencer")
@@ -369,10 +383,15 @@ def main(argv=None):
     except CodeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out}: {len(codes)} samples, peak code {codes.max()}")
+    targets = Tone().targets(design, design.vcm if args.idle else design.vrefl)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except OSError as error:
+        print(f"error: cannot write {out}: {error.strerror}", file=sys.stderr)
+        return 2
+    print(f"wrote {out}: {len(codes)} samples, peak code {codes.max()}, "
+          f"largest tracking error {1e3 * np.abs(predicted - targets).max():.2f} mV")
     return 0
 
 

@@ -12,6 +12,12 @@ from .codes import Tone
 PERIOD = 1 / 64e6
 OVERSAMPLE = 64
 
+# A record whose energy outside the tone's own bins exceeds 0.1% of the fundamental's is not the
+# coherent tone that the figures assume. A 1.8 MHz sine read as 1.75 MHz leaves 14% in the
+# neighbouring bins, and the transistor tone at tt leaves 0.001%.
+LEAKAGE_LIMIT = 0.001
+HARMONICS = 9
+
 
 class MeasureError(ValueError):
     """A waveform that can't be measured."""
@@ -43,14 +49,41 @@ def resample(time, value, start, samples, period=PERIOD, oversample=OVERSAMPLE):
     return np.interp(grid, time, value)
 
 
+def tone_bins(cycles, samples, points):
+    """Bins of a coherent tone's own products: the harmonics up to the ninth, their images about
+    every multiple of F_S, and the multiples of F_S themselves."""
+    bins = set()
+    for fold in range(0, points // samples + 1):
+        for harmonic in range(0 if fold else 2, HARMONICS + 1):
+            for bin_ in (fold * samples - harmonic * cycles, fold * samples + harmonic * cycles):
+                if 0 < bin_ <= points // 2:
+                    bins.add(bin_)
+    bins.discard(cycles)
+    return sorted(bins)
+
+
+def leakage(spectrum, cycles, samples, points):
+    """Energy outside the fundamental and its own products, as a fraction of the fundamental's."""
+    energy = spectrum**2
+    other = energy[1:].sum() - energy[cycles] - energy[tone_bins(cycles, samples, points)].sum()
+    return max(other, 0.0) / energy[cycles]
+
+
 def tone_figures(record, cycles, samples, oversample=OVERSAMPLE):
     """fund_vpp, image_dbc and hd3_dbc of a coherent record: `cycles` periods in `samples` samples."""
     if len(record) != samples * oversample:
         raise MeasureError(f"the record has {len(record)} points, not {samples * oversample}")
+    if not np.all(np.isfinite(record)):
+        raise MeasureError("the record holds a value that is not a number")
     spectrum = np.abs(np.fft.rfft(record)) * 2 / len(record)
     fundamental = spectrum[cycles]
     if not fundamental > 1e-6:
         raise MeasureError("the record holds no fundamental")
+    share = leakage(spectrum, cycles, samples, len(record))
+    if share > LEAKAGE_LIMIT:
+        raise MeasureError(f"{100 * share:.2g}% of the fundamental's energy lies outside the tone's own bins "
+                           f"(limit {100 * LEAKAGE_LIMIT:g}%): the record does not hold {cycles} whole periods "
+                           f"of the tone in {samples} samples")
     image = spectrum[samples - cycles]
     hd3 = spectrum[3 * cycles]
     return {"fund_vpp": 2 * fundamental,

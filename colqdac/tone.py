@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from . import spectrum
-from .bench import BENCHES, BenchError, deck, environment, print_figures, run_deck, search
+from .bench import BENCHES, BenchError, check_parameters, deck, environment, print_figures, run_deck, search
 
 RESET_TRIM_LINE = "let trim_code = 16"
 
@@ -32,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--idle", action="store_true", help="start from the settled code-0 idle, without reset")
     args = parser.parse_args(argv)
     try:
+        check_parameters({"trim_step"})
         folder, header, netlist = environment()
         searched, errors = search(folder, header, netlist)
         trim = searched + trim_step()

@@ -252,3 +252,17 @@ The first LVS of the abutted pair (``make bb-join``) reported the port VDD open,
 labels its own VDD and nothing inside the pair joins them. The macro routes VDD to both blocks, so the
 pair's configuration (``layout/checks/bb_join.toml``) lists VDD as joined by the level above. BB is not
 listed there, so the LVS match shows that the two straps form one net.
+
+Bad input gave figures instead of errors
+----------------------------------------
+
+Three kinds of bad input ran to the end and printed figures. A tone of 1.8 MHz, 7.2 periods in the
+record, read as HD3 -33.8 dBc, because its energy leaked into the neighbouring bins and the spectrum
+only looked at the bins of a 1.75 MHz tone. A time constant ten times too long made the generator clip
+287 of 307 codes at 255 and exit 0. A misspelt ``--at trim_stpe=1`` reached the tone as
+SIGNOFF_TRIM_STPE, which nothing read, so the run went on at the searched trim. Now the spectrum
+refuses a record in which more than 0.1% of the fundamental's energy lies outside the tone's own bins
+(its harmonics up to the ninth, their images about every multiple of F_S, and those multiples), the
+generator refuses any sample that needs more than 255.5 units and names it, and the tone refuses a
+SIGNOFF_ variable that is neither signoff's own, a corner parameter nor trim_step before the search
+deck runs.

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -47,12 +48,40 @@ def test_sign_follows_the_load_only_level():
     assert codes.next_code(design, 0.8, load_only - 0.01, (0, 0))[1] == 0
 
 
-def test_clipping_at_full_scale():
+def test_full_scale_is_the_last_code_taken():
     design = codes.Design(c_a_ratio=0)
-    code, sign, predicted = codes.next_code(design, 0.25, 0.9, (0, 0))
+    reachable = codes.segment(design, 0.25, 255, 1)
+    code, sign, predicted = codes.next_code(design, 0.25, reachable, (0, 0))
     assert (code, sign) == (255, 1)
-    assert predicted == pytest.approx(codes.segment(design, 0.25, 255, 1))
-    assert predicted < 0.9
+    assert predicted == pytest.approx(reachable)
+    with pytest.raises(codes.CodeError, match="needs 256"):
+        codes.next_code(design, 0.25, codes.segment(design, 0.25, 256, 1), (0, 0))
+    with pytest.raises(codes.CodeError, match="the array has 255"):
+        codes.next_code(design, 0.25, 0.9, (0, 0))
+
+
+@pytest.mark.parametrize("scale", [10, 0.1])
+def test_time_constant_ten_times_off_is_refused(scale):
+    nominal = codes.load_design()
+    with pytest.raises(codes.CodeError, match="faster than the array can follow"):
+        codes.tone_codes(codes.load_design(c_bb=nominal.c_bb * scale))
+
+
+def test_refused_codes_write_nothing(tmp_path, capsys):
+    params = tmp_path / "params.toml"
+    table = codes.tomllib.loads(codes.PARAMS.read_text())
+    table["tau_target"] *= 10
+    params.write_text(parameter_text({name: table[name] for name in codes.PARAMETER_NAMES}))
+    out = tmp_path / "tone.inc"
+    assert codes.main(["--params", str(params), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert "sample 1" in capsys.readouterr().err
+
+
+def test_design_a_third_off_still_tracks():
+    nominal = codes.load_design()
+    code, _, _, _ = codes.tone_codes(codes.load_design(c_bb=nominal.c_bb * 1.3))
+    assert 200 < code.max() <= 255
 
 
 def test_turn_off_charge_of_c_a_alone():
@@ -223,6 +252,16 @@ def test_sequencer_pins_take_the_codes_after_the_calibration(tmp_path):
     assert "vsi_caltone" in lines and not any("rsti" in name for name in lines)
     with pytest.raises(codes.CodeError):
         codes.pwl_include([0], [0], [0], pins="engine")
+
+
+def test_cli_reports_its_tracking_error(tmp_path, capsys):
+    assert codes.main(["--out", str(tmp_path / "tone.inc")]) == 0
+    assert re.search(r"peak code \d+, largest tracking error \d+\.\d\d mV", capsys.readouterr().out)
+
+
+def test_cli_refuses_a_folder_as_output(tmp_path, capsys):
+    assert codes.main(["--out", str(tmp_path)]) == 2
+    assert "is a folder" in capsys.readouterr().err
 
 
 def test_cli_fails_on_missing_parameters(tmp_path):

@@ -103,3 +103,49 @@ def test_garbled_waveform_fails(tmp_path, text):
 def test_silent_record_fails():
     with pytest.raises(spectrum.MeasureError):
         spectrum.tone_figures(np.full(SAMPLES * OVER, 0.6), CYCLES, SAMPLES)
+
+
+def sampled_sine(frequency, amplitude=0.3):
+    # the tone bench's record grid: 64 points a sample at 64 MS/s
+    time = np.arange(SAMPLES * OVER) / (64e6 * OVER)
+    return 0.6 + amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_clean_tone_at_the_tone_frequency_passes():
+    figures = spectrum.tone_figures(sampled_sine(1.75e6), CYCLES, SAMPLES)
+    assert figures["fund_vpp"] == pytest.approx(0.6, rel=1e-9)
+    assert figures["hd3_dbc"] < -200
+
+
+@pytest.mark.parametrize("frequency", [1.8e6, 1.7e6])
+def test_tone_off_its_bin_fails(frequency):
+    # 7.2 or 6.8 periods in the record: about 14% of the energy leaks into the neighbouring bins
+    with pytest.raises(spectrum.MeasureError, match="outside the tone's own bins"):
+        spectrum.tone_figures(sampled_sine(frequency), CYCLES, SAMPLES)
+
+
+def test_leakage_of_a_known_spur():
+    # a spur at bin 8, 2% of the fundamental in amplitude, is 0.04% of its energy
+    n = np.arange(SAMPLES * OVER)
+    spur = 0.006 * np.sin(2 * np.pi * 8 * n / (SAMPLES * OVER))
+    amplitude = np.abs(np.fft.rfft(synthetic() + spur)) * 2 / len(n)
+    assert spectrum.leakage(amplitude, CYCLES, SAMPLES, len(n)) == pytest.approx(4e-4, rel=1e-6)
+    spectrum.tone_figures(synthetic() + spur, CYCLES, SAMPLES)
+    with pytest.raises(spectrum.MeasureError, match="0.16%"):
+        spectrum.tone_figures(synthetic() + 2 * spur, CYCLES, SAMPLES)
+
+
+def test_harmonics_and_images_are_the_tone_own():
+    bins = spectrum.tone_bins(CYCLES, SAMPLES, SAMPLES * OVER)
+    assert {14, 21, 63, SAMPLES - CYCLES, SAMPLES + CYCLES, SAMPLES - 3 * CYCLES, SAMPLES, 2 * SAMPLES} <= set(bins)
+    assert not {CYCLES, 8, 6, 70} & set(bins)
+    # harmonics and images at -30 dBc pass and read as such
+    figures = spectrum.tone_figures(synthetic(0.3, 0.3 * 10**-1.5, 0.3 * 10**-1.5), CYCLES, SAMPLES)
+    assert figures["hd3_dbc"] == pytest.approx(-30, abs=0.01)
+
+
+def test_record_with_a_gap_fails():
+    record = synthetic()
+    record[100] = np.nan
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.tone_figures(record, CYCLES, SAMPLES)

@@ -74,33 +74,37 @@ Two commands do everything, set-up included:
 
 | command | what it does |
 |---|---|
-| `make tone` | builds the code files, the co-simulation library and the layouts, then runs the tone bench at the typical corner |
-| `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the tests |
+| `make tone` | installs the Python packages if one is missing, builds the code files, the co-simulation library and the layouts, then runs the tone bench once at the typical corner without mismatch; it prints the figures and the path of the waveform file and draws the spectrum and the waveform into `build/tone/` |
+| `make check` | installs and builds the same, runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the tests |
 
-The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only a run whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-list of open items in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models,
-Verilator, Icarus Verilog, Magic, Netgen and KLayout for signoff's layout checks, Yosys and OpenROAD
-with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with NumPy, pytest, PyYAML (read by the
-flow's own scripts) and the klayout module, and the kit in `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs what
-is missing and runs `make check`.
+Both start with `make setup`, which installs NumPy, Matplotlib, pytest, PyYAML (read by the flow's own
+scripts) and the klayout module into `python3` with pip when any of them is missing. The project also
+needs the `signoff` command, the project's sign-off tool, on the PATH. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open
+items in `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog,
+Magic, Netgen and KLayout for signoff's layout checks, Yosys and OpenROAD with the OpenROAD flow
+scripts in `$FLOW_HOME`, Python 3.11, and the kit in `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the
+system packages that are missing and runs `make check`.
 
 Design runs that CI does not make, each a make target:
 
 | target | what it runs |
 |---|---|
+| `make tone-mismatch` | the tone at tt with the five mismatch seeds, into `build/tone_mismatch/` |
 | `make layout`, `make layout-png` | the GDS of the array and the bank into `build/layout/`, and their pictures in `doc/` |
+| `make bb-join` | the array and the bank abutted as in the macro (`layout/bb_join.py`): their BB straps must join along the bank's height, and the pair must pass DRC and LVS (`layout/checks/bb_join.toml`) |
+| `make array-rc` | the array bench at tt on the array extracted with wire resistance (`rcx/qdac_array.toml`) beside capacitance only, recorded in `doc/array_rc.rst` |
 | `make block-params` | the `blockparams` bench at tt, recorded in `colqdac/block_params.toml` for the code generator |
 | `make tap-ratio` | the `tapratio` bench at tt, which prints the threshold tap's ratio |
 | `make hd3-sweep` | the tone at tt with the searched trim and two trim steps either side (`doc/calibration.rst`) |
 | `make crossed` | each block's shortest bench at the crossed corners (`doc/crossed.rst`) |
 | `make model-params` | the `modelparams` bench at tt, ss_cold and ff_hot, recorded in `colqdac/model_params/` for the model |
-| `make model-records` | the model's long records: HD3 against R·C error, the calibration residual over 1000 draws at each corner, two tones and the out-of-band floor (`doc/model.rst`; needs matplotlib) |
+| `make model-records` | the model's long records: HD3 against R·C error, the calibration residual over 1000 draws at each corner, two tones and the out-of-band floor (`doc/model.rst`) |
 | `make flow` | qdac_seq through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
 
-`python3 doc/plots.py RUN LABEL` (which needs matplotlib) redraws the tone plots from a tone run's
-folder, and `make results` writes the datasheet's results table from the folders of the last
-`make check`.
+`python3 doc/plots.py RUN LABEL --out DIR` redraws the tone plots from a tone run's folder (by
+default into `doc/`), and `make results` writes the datasheet's results table from the folders of the
+last `make check`.
 
 ## Layout of the repository
 
@@ -108,12 +112,13 @@ folder, and `make results` writes the datasheet's results table from the folders
 |---|---|
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
 | `spice/checks/` | the array's unit deck, run as a bench of `signoff/qdac_array.toml` |
-| `layout/` | `core.py`, which draws the array and the bank with the kit's PCells |
+| `layout/` | `core.py`, which draws the array and the bank with the kit's PCells, and `bb_join.py`, which abuts them; `layout/checks/` holds the configuration of the abutted pair |
 | `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build; `rtl/checks/` holds the co-simulation smoke deck, the logic bench and the reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for qdac_seq |
 | `colqdac/` | the code generator, the tone and power measurement, the model of errors and noise and its long records, the command benches, and the recorded block and model parameters |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | the configurations, the locked limits and the open items |
+| `rcx/` | the array's configuration with wire resistance, run by `make array-rc` and kept out of CI |
 | `crossed/` | configurations with the crossed corners, and the script that runs them |
 | `doc/` | datasheet, model, sequencer, flow, calibration, design review, design failures and their generators |
 | `tests/` | tests of the code generator, the model, the measurements, the benches and the sequencer, and the planted faults |
