@@ -144,3 +144,21 @@ def test_straps_that_do_not_meet_fail(tmp_path):
     block(tmp_path / "cbb_bank.gds", "cbb_bank", (0, 0, 6, 220), (0, 0, 240, 220))
     with pytest.raises(bb_join.JoinError, match="join over 0.0 um"):
         bb_join.join(tmp_path)
+
+
+def test_block_without_a_bb_label_fails(tmp_path):
+    block(tmp_path / "qdac_array.gds", "qdac_array", (92, 0, 100, 400), (0, 0, 100, 400))
+    block(tmp_path / "cbb_bank.gds", "cbb_bank", (0, 0, 6, 220), (0, 0, 240, 220))
+    layout = bb_join.db.Layout()
+    layout.read(str(tmp_path / "cbb_bank.gds"))
+    layout.clear_layer(layout.layer(*bb_join.TOP_METAL1_PIN))
+    layout.write(str(tmp_path / "cbb_bank.gds"))
+    with pytest.raises(bb_join.JoinError, match="no BB label"):
+        bb_join.join(tmp_path)
+
+
+def test_missing_block_fails(tmp_path, capsys):
+    block(tmp_path / "qdac_array.gds", "qdac_array", (92, 0, 100, 400), (0, 0, 100, 400))
+    assert bb_join.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("error:")
+    assert not (tmp_path / "bb_join.gds").exists()
