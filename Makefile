@@ -66,7 +66,7 @@ tone: setup all
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0 --out build/tone
 	$(PYTHON) doc/plots.py build/tone/spec/tone/tt "tt, extracted array and bank" --out build/tone
 
-# the tone with the five mismatch seeds at tt, in build/tone_mismatch
+# the tone at tt without mismatch and on the five mismatch seeds, in build/tone_mismatch
 tone-mismatch: setup all
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 5 -j 2 --out build/tone_mismatch
 

@@ -90,7 +90,7 @@ Design runs that CI does not make, each a make target:
 
 | target | what it runs |
 |---|---|
-| `make tone-mismatch` | the tone at tt with the five mismatch seeds, into `build/tone_mismatch/` |
+| `make tone-mismatch` | the tone at tt without mismatch and on the five mismatch seeds, into `build/tone_mismatch/` (six transients on two cores, about 40 minutes) |
 | `make layout`, `make layout-png` | the GDS of the array and the bank into `build/layout/`, and their pictures in `doc/` |
 | `make bb-join` | the array and the bank abutted as in the macro (`layout/bb_join.py`): their BB straps must join along the bank's height, and the pair must pass DRC and LVS (`layout/checks/bb_join.toml`) |
 | `make array-rc` | the array bench at tt on the array extracted with wire resistance (`rcx/qdac_array.toml`) beside capacitance only, recorded in `doc/array_rc.rst` |
