@@ -10,9 +10,16 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc \
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
 
-.PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep model-params model-records crossed results profile clean
+.PHONY: all setup tone tone-mismatch test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results profile clean
 
 all: codes cosim layout
+
+# Python packages of the scripts, the tests and the flow's own scripts, installed when one is missing
+PYTHON_PACKAGES := numpy matplotlib pytest pyyaml klayout
+
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, yaml, klayout" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 codes: $(CODES)
 
@@ -38,6 +45,20 @@ layout: $(LAYOUT)
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
 
+# the array and the bank abutted as in the macro: BB straps joined, DRC and LVS of the pair
+bb-join: build/layout/bb_join.gds
+	$(SIGNOFF) run layout/checks/bb_join.toml --only drc,lvs -j 2
+
+build/layout/bb_join.gds: layout/bb_join.py $(LAYOUT)
+	$(PYTHON) layout/bb_join.py build/layout
+
+# the array's DNL at tt with wire resistance beside capacitance only, recorded in doc/array_rc.rst
+array-rc: layout
+	mkdir -p build/array_rc
+	$(SIGNOFF) sim signoff/qdac_array.toml array --corner tt --samples 0 --out build/array_rc/c > build/array_rc/c.log
+	$(SIGNOFF) sim rcx/qdac_array.toml array --corner tt --samples 0 --out build/array_rc/rc > build/array_rc/rc.log
+	$(PYTHON) doc/array_rc.py build/array_rc/c build/array_rc/rc doc/array_rc.rst
+
 # pictures of the drawn blocks for the docs
 layout-png: doc/qdac_array.png doc/cbb_bank.png
 
@@ -47,9 +68,14 @@ doc/%.png: build/layout/%.gds doc/layout_png.py
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim
 
-# main job: the tone at the typical corner
-tone: all
-	$(SIGNOFF) sim $(CONFIG) tone --corner tt
+# main job: one tone run at the typical corner, its figures, waveform and plots in build/tone
+tone: setup all
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0 --out build/tone
+	$(PYTHON) doc/plots.py build/tone/spec/tone/tt "tt, extracted array and bank" --out build/tone
+
+# the tone at tt without mismatch and on the five mismatch seeds, in build/tone_mismatch
+tone-mismatch: setup all
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 5 -j 2 --out build/tone_mismatch
 
 # block figures for the code generator and the model, at tt
 block-params: all
@@ -81,7 +107,7 @@ colqdac/model_params/%.toml:
 	  grep -v '^# Written by' build/model_params/$*/spec/modelparams/$*/model_params.toml; } > $@
 
 # long records of the model: HD3 against R*C error, calibration residual, two tones, out-of-band floor
-model-records:
+model-records: setup
 	$(PYTHON) -m colqdac.records parameters $(MODEL_PARAMS) --table doc/model_params.rst
 	$(PYTHON) -m colqdac.records sweep colqdac/model_params/tt.toml --transistor doc/hd3_sweep_extracted.rst \
 	  --table doc/model_sweep.rst --png doc/model_sweep.png
@@ -107,11 +133,11 @@ results:
 flow:
 	$(PYTHON) -m colqdac.flow
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every check: sign-off of each configuration, the open items, then the tests
-check: all
+check: setup all
 	@$(MAKE) --no-print-directory -O -j 2 signoff-whole signoff-blocks
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
