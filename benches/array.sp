@@ -9,10 +9,12 @@ colqdac array: DNL of the charge per sample into BB held at VCM, to VREFH and to
 .param tsample=15.625n tedge=100p tlaunch=100p tbbm=0.5n tgrid=62.5p
 
 * Each gate line is driven like qdac_driver's last inverter of that bit, which
-* switches like 8.2 kOhm / scale at tt (its 50% delay into 100 fF). The scales
-* are qdac_driver's, and tests/test_array_bench.py holds the two equal.
+* switches like 8.2 kOhm / scale at tt (its 50% delay into 100 fF). A scale is the
+* mean of the inverter's NMOS against 0.3 um and its PMOS against 0.6 um, for gp
+* (scalep) and gn (scalen); tests/test_array_bench.py holds them to qdac_driver.
 .param rinv=8.2k
-.param scale0=2.94 scale1=4 scale2=4.94 scale3=4.76 scale4=2.35 scale5=5.12 scale6=10.35 scale7=20.59
+.param scalep0=3.48 scalep1=2.42 scalep2=2.66 scalep3=3.27 scalep4=2.68 scalep5=5.13 scalep6=9.97 scalep7=19.49
+.param scalen0=3.4 scalen1=2.91 scalen2=3.18 scalen3=3.42 scalen4=2.67 scalen5=5.19 scalen6=9.93 scalen7=19.31
 
 * supply and references through their source impedance
 Vvdd vdd_src 0 {vdd}
@@ -45,22 +47,22 @@ Vgn4 gn4_src 0 pwl(0 0 1n 0)
 Vgn5 gn5_src 0 pwl(0 0 1n 0)
 Vgn6 gn6_src 0 pwl(0 0 1n 0)
 Vgn7 gn7_src 0 pwl(0 0 1n 0)
-Rgp0 gp0_src gp0 {rinv/scale0}
-Rgp1 gp1_src gp1 {rinv/scale1}
-Rgp2 gp2_src gp2 {rinv/scale2}
-Rgp3 gp3_src gp3 {rinv/scale3}
-Rgp4 gp4_src gp4 {rinv/scale4}
-Rgp5 gp5_src gp5 {rinv/scale5}
-Rgp6 gp6_src gp6 {rinv/scale6}
-Rgp7 gp7_src gp7 {rinv/scale7}
-Rgn0 gn0_src gn0 {rinv/scale0}
-Rgn1 gn1_src gn1 {rinv/scale1}
-Rgn2 gn2_src gn2 {rinv/scale2}
-Rgn3 gn3_src gn3 {rinv/scale3}
-Rgn4 gn4_src gn4 {rinv/scale4}
-Rgn5 gn5_src gn5 {rinv/scale5}
-Rgn6 gn6_src gn6 {rinv/scale6}
-Rgn7 gn7_src gn7 {rinv/scale7}
+Rgp0 gp0_src gp0 {rinv/scalep0}
+Rgp1 gp1_src gp1 {rinv/scalep1}
+Rgp2 gp2_src gp2 {rinv/scalep2}
+Rgp3 gp3_src gp3 {rinv/scalep3}
+Rgp4 gp4_src gp4 {rinv/scalep4}
+Rgp5 gp5_src gp5 {rinv/scalep5}
+Rgp6 gp6_src gp6 {rinv/scalep6}
+Rgp7 gp7_src gp7 {rinv/scalep7}
+Rgn0 gn0_src gn0 {rinv/scalen0}
+Rgn1 gn1_src gn1 {rinv/scalen1}
+Rgn2 gn2_src gn2 {rinv/scalen2}
+Rgn3 gn3_src gn3 {rinv/scalen3}
+Rgn4 gn4_src gn4 {rinv/scalen4}
+Rgn5 gn5_src gn5 {rinv/scalen5}
+Rgn6 gn6_src gn6 {rinv/scalen6}
+Rgn7 gn7_src gn7 {rinv/scalen7}
 
 XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 qdac_array
 

@@ -13,6 +13,8 @@ Vrstn rstn_src 0 pwl(0 0 {27*tsample} 0 {27*tsample+100p} {vdd})
 Rcodein6 ci6_src ci6_pin 1k
 Rsignin si_src si_pin 1k
 Rrstn rstn_src rstn_pin 1k
+* The driver's RSTN is bench.inc's, released at half a sample, and not rst_n: the
+* untrimmed time constant is measured with code 64 passed through the sequencer in reset.
 Ccodein6 ci6_pin 0 2f
 Csignin si_pin 0 2f
 Crstn rstn_pin 0 2f

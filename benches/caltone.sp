@@ -6,6 +6,9 @@ colqdac caltone: reset release, calibration with qdac_seq, then the tone's codes
 * reset release on the rising edge at 5 T; the tone's code_in follows the calibration
 Vrstn rstn_src 0 pwl(0 0 {5*tsample} 0 {5*tsample+100p} {vdd})
 Rrstn rstn_src rstn_pin 1k
+* the driver is reset by the sequencer's own rst_n pin, as in the product
+.param rstn_from_sequencer=1
+Vrstn_driver rstn_pin RSTN 0
 .include sequencer.inc
 
 .control

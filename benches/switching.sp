@@ -4,7 +4,9 @@ colqdac switching: charge per sample into BB held at 0.4, 0.6 and 0.8 V as units
 
 Vclk clk_src 0 pulse(0 {vdd} {tsample-50p} 100p 100p {tsample/2-100p} {tsample})
 Rclk clk_src CLK 1k
-X1 VDD 0 VREFH VREFL BB CLK 0 0 0 0 0 0 D6 D7 SGN 0 0 0 0 0 0 0 CMP colqdac
+Vrstn rstn_src 0 pwl(0 0 {0.5*tsample} 0 {0.5*tsample+100p} {vdd})
+Rrstn rstn_src RSTN 1k
+X1 VDD 0 VREFH VREFL BB CLK RSTN 0 0 0 0 0 0 D6 D7 SGN 0 0 0 0 0 0 0 CMP colqdac
 .option klu
 .nodeset v(cmp)=0 v(x1.xcmp.outb)=1
 

@@ -200,3 +200,70 @@ The driver's gate edges differ from bit to bit (bit 7's PMOS turns on 86 ps afte
 charge in its first sample than C_on alone says. The model now adds g·d_b to C_on and C_off for each
 bit, with d_b from the edges deck in ``modelparams``, and the sweep at tt agrees with the five
 transistor points to 2.3 dB.
+
+Slave reset shorted to the RST output
+-------------------------------------
+
+The first static driver named the slaves' reset ``rst`` inside ``qdac_driver``, and each slice its
+buffer outputs ``q`` and ``qn`` beside its port ``Q``. SPICE ignores case, so the slave reset was the
+RST output and every flop's Q stayed near 0.08 V. The nets are now ``clear``, ``qbuf`` and
+``qbuf_n``.
+
+Narrow NOR3 and NAND3 devices ran ahead
+---------------------------------------
+
+With NOR3 and NAND3 sized at 0.08 to 0.14 of the last inverter, bits 0 and 4 got 0.16 to 0.17 um
+devices. The kit's lv devices carry 13% (0.2 um) to 40% (0.15 um) more current per um than at
+0.3 um, so those two slices switched 15 to 30 ps ahead of the others, more at ss_cold than at tt.
+Every NOR3 and NAND3 device is now at least 0.3 um, by ratios to the last inverter rather than a
+clamp, so the stages stay proportional.
+
+Finger counts that followed the width
+-------------------------------------
+
+The last inverters first took ng from their width (a new pair of fingers every 2.4 um). A tuning
+step that moved bit 2's PMOS across 2.4 um changed its finger width from 0.8 to 2.1 um and its edge
+by 25 ps, and the next step overshot. ng is now fixed for each slice.
+
+Break-before-make read the shape of the gp line
+-----------------------------------------------
+
+NMOS on across a sign change spread 57 ps at ss_cold after the other three edges were within 23 ps.
+NAND3 turns gn on once gp has risen, and the time from gp at VDD/2 to the NAND3 output ran from
+151 ps on bit 0's line, mostly wiring, to 114 ps on bit 7's, mostly PMOS gates that let go above
+the switch threshold (tt; 270 and 189 ps at ss_cold). A NAND3 with 0.5 of the last inverter's
+width in its NMOS, against 0.12 before, follows gp sooner and halved that spread, and the slices were
+then tuned on tt and ss_cold together.
+
+Low bits sized for quiet neighbours moved charge between codes
+--------------------------------------------------------------
+
+Sized for the extracted loads with their neighbours static, the lines of bits 0 to 3 met 20 ps of
+skew, but the driver bench gave 0.68 LSB of DNL at ss_cold. In the codes 2^b - 1 these lines switch
+together and see little of their 22 to 39 fF of mutual coupling, so they crossed from VREFH to VREFL
+60 to 130 ps before a bit that switches alone, and a code of 63 carried about 1 LSB more VREFL
+charge than 63 units should. The slices of bits 0 to 3 are now sized for the lines switching
+together, as the edges bench runs them.
+
+Light dummies left code 8 exposed
+---------------------------------
+
+Sized for the lines switching together, with 15 fF dummies, the DNL at codes 7 to 8 reached 0.76 LSB
+at ss_cold. Bit 3 then switches alone, its edges kick the static lines of bits 0 to 2 by a few
+hundred millivolts, and their small drivers hold them only slowly. Dummies of 38 fF (in the line's
+off state) with drivers scaled to match brought it to 0.26 LSB.
+
+Charge integrator parked at hundreds of volts
+---------------------------------------------
+
+The driver bench integrates BB's current on 10 pF with 1 TOhm across it, like the array bench. Its
+operating point put the leakage into BB across that resistor: 45 V at tt and 1600 V at ff_hot. At
+reltol 1e-4 the node then resolved no better than 4 mV, about 1 LSB of charge, and the ff_hot DNL
+came out in steps of 0.08 LSB. The integrator now starts from 0 V (``.ic``).
+
+Edges at the default tolerance
+------------------------------
+
+With 0.1 ns steps at the default reltol the gate edges came out up to 40 ps later than with 20 ps
+steps, and the spread by up to 14 ps different. At reltol 1e-4 and 0.1 ns they agree with the
+20 ps run within 2 ps at half its CPU, so the edges and driver benches run that way.

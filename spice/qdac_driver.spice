@@ -1,36 +1,71 @@
 * qdac_driver: retiming flops and break-before-make gate drivers for qdac_array
 
-* C2MOS master-slave flop, 10 transistors. The output inverter keeps QN static
-* while the slave node floats with the clock low.
-.subckt qdac_driver_flop D CK CKB Q QN VDD VSS
-xmp1 mp D VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp2 m CK mp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn2 m CKB mn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmn1 mn D VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xsp1 sp m VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp2 Q CKB sp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn2 Q CK sn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xsn1 sn m VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xop QN Q VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xon QN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* Static master-slave flop with asynchronous reset, Q = D on the rising edge of CK.
+* RSTN low clears the master and RST high clears the slave, so Q stays 0 whatever
+* CK does.
+.subckt qdac_driver_flop D CK RSTN RST Q VDD VSS
+
+* local second phase, fast against the master's path: the slave closes 41 ps before
+* a code launched on the falling edge reaches it (ff_hot)
+xckp ckb CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xckn ckb CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* master, transparent with CK low; the keepers are minimum size so the gates overwrite
+* them at ss_cold
+xmtp D CK m VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn D ckb m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmap mx m VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbp mx RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xman mx m mn VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmbn mn RSTN VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmfp1 mfp mx VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfp2 m ckb mfp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfn2 m CK mfn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfn1 mfn mx VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* slave, transparent with CK high; the NOR2 drives only the buffer's 3 um input
+xstn mx CK s VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstp mx ckb s VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsap sp s VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsbp Q RST sp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsan Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbn Q RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsfp1 sfp Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsfp2 s CK sfp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsfn2 s ckb sfn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsfn1 sfn Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends qdac_driver_flop
 
-.subckt qdac_driver_inv A Y VDD VSS wn=0.3u wp=0.45u
-xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
-xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+* Inverter. ng must be odd: drain and source then have equal diffusion.
+.subckt qdac_driver_inv A Y VDD VSS wn=0.3u wp=0.6u ng=1
+xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
++ as={wp/ng*(0.34u+(ng-1)/2*0.38u)} ad={wp/ng*(0.34u+(ng-1)/2*0.38u)}
++ ps={2*(wp/ng*(ng+1)/2+0.34u+(ng-1)/2*0.38u)} pd={2*(wp/ng*(ng+1)/2+0.34u+(ng-1)/2*0.38u)}
+xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
++ as={wn/ng*(0.34u+(ng-1)/2*0.38u)} ad={wn/ng*(0.34u+(ng-1)/2*0.38u)}
++ ps={2*(wn/ng*(ng+1)/2+0.34u+(ng-1)/2*0.38u)} pd={2*(wn/ng*(ng+1)/2+0.34u+(ng-1)/2*0.38u)}
 .ends qdac_driver_inv
 
-* Y = !(A | B | C)
+* Buffer after every flop, Y = A. Each output carries the widest slice's NOR3 or
+* NAND3 input, about 18 fF with its dummy: 95 ps from Q to qbuf_n at tt.
+.subckt qdac_driver_buf A YN Y VDD VSS
+xp1 YN A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1 YN A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 Y YN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2 Y YN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends qdac_driver_buf
+
+* Y = !(A | B | C), A next to the output
 .subckt qdac_driver_nor3 A B C Y VDD VSS wn=0.3u wp=1.2u
-xp1 p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
-xp2 p2 B p1 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
-xp3 Y C p2 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+xp3 p2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+xp2 p1 B p2 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+xp1 Y A p1 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
 xn1 Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 xn2 Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 xn3 Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 .ends qdac_driver_nor3
 
-* Y = !(A & B & C)
+* Y = !(A & B & C), C next to the output
 .subckt qdac_driver_nand3 A B C Y VDD VSS wn=0.9u wp=0.45u
 xp1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
 xp2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
@@ -40,56 +75,87 @@ xn2 n2 B n1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn
 xn3 Y C n2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 .ends qdac_driver_nand3
 
-* One bit. The PMOS switch turns on only once gn is low and the NMOS switch
-* only once gp is high, so the two never conduct together.
-.subckt qdac_driver_bit Q QN S SN GP GN VDD VSS scale=1 gate=1
-xpre QN SN GN gpx VDD VSS qdac_driver_nor3 wn={0.3u*gate} wp={1.2u*gate}
-xgp gpx GP VDD VSS qdac_driver_inv wn={0.3u*scale} wp={0.6u*scale}
-xnre Q SN GP gnx VDD VSS qdac_driver_nand3 wn={0.9u*gate} wp={0.45u*gate}
-xgn gnx GN VDD VSS qdac_driver_inv wn={0.3u*scale} wp={0.6u*scale}
+* One bit. gp falls only while gn is low and gn rises only while gp is high, so a
+* unit's PMOS and NMOS never conduct together. The last inverters are sized per edge
+* (wpn pulls gp low, wpp pulls it high, wnp pulls gn high, wnn pulls it low), and NOR3
+* and NAND3 follow the inverter that they drive, so every stage has the same fan-out
+* in every bit. A dummy gate on each buffer output makes up the difference to the
+* widest slice (sum_p, sum_n, bit 7's), so the buffer sees the same load in every bit.
+.subckt qdac_driver_bit Q SN GP GN VDD VSS wpn=1u wpp=2u wnp=2u wnn=1u ngp=1 ngn=1 sum_p=17.30u sum_n=16.83u
+.param nor_p={nint((wpn+wpp)*0.3/10n)*10n} nor_n={nint((wpn+wpp)*0.25/10n)*10n}
+.param nand_n={nint((wnp+wnn)*0.5/10n)*10n} nand_p={nint((wnp+wnn)*0.35/10n)*10n}
+.param pad_p={nint((sum_p-wpn-wpp)*0.55/10n)*10n+0.15u} pad_n={nint((sum_n-wnp-wnn)*0.85/10n)*10n+0.15u}
+xbuf Q qbuf_n qbuf VDD VSS qdac_driver_buf
+xpadp VDD qbuf_n VDD VDD sg13_lv_pmos w={pad_p} l=0.13u as={pad_p*0.34u} ad={pad_p*0.34u} ps={2*pad_p+0.68u} pd={2*pad_p+0.68u}
+xpadn VSS qbuf VSS VSS sg13_lv_nmos w={pad_n} l=0.13u as={pad_n*0.34u} ad={pad_n*0.34u} ps={2*pad_n+0.68u} pd={2*pad_n+0.68u}
+xnor qbuf_n SN GN gpx VDD VSS qdac_driver_nor3 wn={nor_n} wp={nor_p}
+xgp gpx GP VDD VSS qdac_driver_inv wn={wpn} wp={wpp} ng={ngp}
+xnand qbuf SN GP gnx VDD VSS qdac_driver_nand3 wn={nand_n} wp={nand_p}
+xgn gnx GN VDD VSS qdac_driver_inv wn={wnn} wp={wnp} ng={ngn}
 .ends qdac_driver_bit
 
-.subckt qdac_driver VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 SGN RSTI STBI
+.subckt qdac_driver VDD VSS CLK RSTN D0 D1 D2 D3 D4 D5 D6 D7 SGN RSTI STBI
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 RST STB
 
-* clock for the eleven flops
-xckb CLK ckb VDD VSS qdac_driver_inv wn=0.6u wp=0.9u
-xck ckb ck VDD VSS qdac_driver_inv wn=1u wp=1.5u
+* clock spine to the eleven flops, about 30 fF of gates: 57 ps edges (20 to 80%) at tt
+xck1 CLK ckn VDD VSS qdac_driver_inv wn=0.6u wp=1.2u
+xck2 ckn ck VDD VSS qdac_driver_inv wn=2u wp=4u
 
-* retiming flops, one edge for code, sign, reset and strobe
-xf0 D0 ck ckb q0 qn0 VDD VSS qdac_driver_flop
-xf1 D1 ck ckb q1 qn1 VDD VSS qdac_driver_flop
-xf2 D2 ck ckb q2 qn2 VDD VSS qdac_driver_flop
-xf3 D3 ck ckb q3 qn3 VDD VSS qdac_driver_flop
-xf4 D4 ck ckb q4 qn4 VDD VSS qdac_driver_flop
-xf5 D5 ck ckb q5 qn5 VDD VSS qdac_driver_flop
-xf6 D6 ck ckb q6 qn6 VDD VSS qdac_driver_flop
-xf7 D7 ck ckb q7 qn7 VDD VSS qdac_driver_flop
-xfs SGN ck ckb sq sqn VDD VSS qdac_driver_flop
-xfr RSTI ck ckb rq rqn VDD VSS qdac_driver_flop
-xft STBI ck ckb tq tqn VDD VSS qdac_driver_flop
+* slave reset for the eleven NOR2s
+xrst RSTN clear VDD VSS qdac_driver_inv wn=0.6u wp=1.2u
 
-* sign to sixteen gates
-xsb sqn sign VDD VSS qdac_driver_inv wn=0.6u wp=0.9u
-xsbn sign signn VDD VSS qdac_driver_inv wn=1.2u wp=1.8u
+* retiming flops
+xf0 D0 ck RSTN clear q0 VDD VSS qdac_driver_flop
+xf1 D1 ck RSTN clear q1 VDD VSS qdac_driver_flop
+xf2 D2 ck RSTN clear q2 VDD VSS qdac_driver_flop
+xf3 D3 ck RSTN clear q3 VDD VSS qdac_driver_flop
+xf4 D4 ck RSTN clear q4 VDD VSS qdac_driver_flop
+xf5 D5 ck RSTN clear q5 VDD VSS qdac_driver_flop
+xf6 D6 ck RSTN clear q6 VDD VSS qdac_driver_flop
+xf7 D7 ck RSTN clear q7 VDD VSS qdac_driver_flop
+xfs SGN ck RSTN clear qs VDD VSS qdac_driver_flop
+xfr RSTI ck RSTN clear qr VDD VSS qdac_driver_flop
+xft STBI ck RSTN clear qt VDD VSS qdac_driver_flop
 
-* bit drivers
-* The last stage is scaled to its gate line as extracted at tt (the larger of gp
-* and gn: 50, 68, 84, 81, 40, 87, 176, 350 fF), one unit of scale for each 17 fF,
-* so every line switches with the same RC and a bit's units turn on and off alike.
-* With lines of unequal RC the array's DNL was 0.8 to 1.0 LSB.
-xb0 q0 qn0 sign signn gp0 gn0 VDD VSS qdac_driver_bit scale=2.94 gate=1
-xb1 q1 qn1 sign signn gp1 gn1 VDD VSS qdac_driver_bit scale=4 gate=1
-xb2 q2 qn2 sign signn gp2 gn2 VDD VSS qdac_driver_bit scale=4.94 gate=1
-xb3 q3 qn3 sign signn gp3 gn3 VDD VSS qdac_driver_bit scale=4.76 gate=1
-xb4 q4 qn4 sign signn gp4 gn4 VDD VSS qdac_driver_bit scale=2.35 gate=1
-xb5 q5 qn5 sign signn gp5 gn5 VDD VSS qdac_driver_bit scale=5.12 gate=1
-xb6 q6 qn6 sign signn gp6 gn6 VDD VSS qdac_driver_bit scale=10.35 gate=1.5
-xb7 q7 qn7 sign signn gp7 gn7 VDD VSS qdac_driver_bit scale=20.59 gate=2
+* Sign spine, sn = !sign, to sixteen NOR3 and NAND3 inputs (about 90 fF): 66 ps edges
+* at tt. Every slice takes the same net, so it arrives alike at each.
+xsbuf qs qsn sign VDD VSS qdac_driver_buf
+xsn sign sn VDD VSS qdac_driver_inv wn=3u wp=6u ng=3
 
-* reset switch and strobe, one stage after the flop's own inverter
-xrst1 rq rstb VDD VSS qdac_driver_inv wn=0.6u wp=0.9u
-xrst2 rstb RST VDD VSS qdac_driver_inv wn=3u wp=4.5u
-xstb1 tq stbb VDD VSS qdac_driver_inv wn=0.3u wp=0.45u
-xstb2 stbb STB VDD VSS qdac_driver_inv wn=0.6u wp=0.9u
+* Bit slices, started at 0.3/0.6 um for each 17 fF of line (RC 140 ps) and tuned on
+* the edges bench (code 255, extracted array) at tt and ss_cold until each of the four
+* edges spread by at most 15 ps over the bits. Bits 0 to 3 come out smaller than their
+* lines suggest, because those lines switch together there and see little of their
+* coupling, as in the codes 2^b - 1.
+xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=1.21u wpp=1.75u wnp=2.7u wnn=0.69u
+xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=0.87u wpp=1.17u wnp=2.39u wnn=0.55u
+xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=0.97u wpp=1.25u wnp=2.74u wnn=0.54u
+xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=1.13u wpp=1.67u wnp=2.09u wnn=1.01u
+xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=0.79u wpp=1.63u wnp=1.58u wnn=0.81u
+xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=1.54u wpp=3.08u wnp=2.87u wnn=1.68u ngp=3 ngn=3
+xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.04u wpp=5.88u wnp=5.38u wnn=3.27u ngp=5 ngn=5
+xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.09u wpp=11.21u wnp=10.49u wnn=6.34u ngp=9 ngn=9
+
+* Bits 0 to 3 share row 8, where each line couples 22 to 39 fF to its neighbours. A
+* dummy gate of 38 fF in the line's off state (8 fF on) makes the coupling a smaller
+* part of each line and holds a static line against its neighbour's edge. With 15 fF
+* dummies the DNL at code 8 was 0.76 LSB at ss_cold, with these 0.26 LSB.
+xdgp0 VSS gp0 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgp1 VSS gp1 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgp2 VSS gp2 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgp3 VSS gp3 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgn0 VDD gn0 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgn1 VDD gn1 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgn2 VDD gn2 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgn3 VDD gn3 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Reset switch and strobe, each after a copy of the buffer's first stage, whose
+* inversion the output stage restores. RST drives the 88 um gate and its wiring, about
+* 210 fF, and falls 0.27 ns before bit 7's PMOS turns on at tt. STB drives the
+* strongarm's strobe and wiring, about 40 fF, and rises 60 ps before the gp lines of
+* the same edge turn the array off.
+xrbuf qr rn VDD VSS qdac_driver_inv wn=1u wp=2u
+xrdrv rn RST VDD VSS qdac_driver_inv wn=3u wp=6u ng=3
+xtbuf qt tn VDD VSS qdac_driver_inv wn=1u wp=2u
+xtdrv tn STB VDD VSS qdac_driver_inv wn=0.6u wp=1.2u
 .ends qdac_driver
