@@ -228,10 +228,10 @@ Figures of the blocks on their own, each from the named run at tt unless a corne
      - 0.30 LSB (bit 7 to VREFL), LSB 46.5 fC to VREFH and 47.9 fC to VREFL
      - ``make check``, row array_dnl (extracted)
    * - gate edges after the clock, bits 0 to 7, PMOS on from off
-     - 513, 506, 509, 515, 562, 600, 636, 715 ps
-     - ``signoff sim signoff/qdac_array.toml edges --corner tt`` (extracted array, schematic driver)
+     - 765, 770, 766, 767, 765, 766, 767, 768 ps
+     - ``signoff sim signoff/qdac_driver.toml edges --corner tt`` (extracted array, schematic driver)
    * - gate edges, NMOS on across a sign change
-     - 710, 704, 710, 717, 828, 906, 956, 1046 ps
+     - 835, 837, 835, 844, 829, 829, 830, 831 ps
      - same
    * - bank C at trim 0 and 31, span (tt, ss_cold, ff_hot)
      - 33.80 and 64.34 pF, 1.903; 37.08 and 70.70 pF, 1.907; 30.52 and 57.97 pF, 1.899

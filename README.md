@@ -107,7 +107,7 @@ folder, and `make results` writes the datasheet's results table from the folders
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
-| `spice/checks/` | the array's unit deck, run as a bench of `signoff/qdac_array.toml` |
+| `spice/checks/` | the array's unit deck and the driver's hold deck, run as benches of `signoff/qdac_array.toml` and `signoff/qdac_driver.toml` |
 | `layout/` | `core.py`, which draws the array and the bank with the kit's PCells |
 | `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build; `rtl/checks/` holds the co-simulation smoke deck, the logic bench and the reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for qdac_seq |
