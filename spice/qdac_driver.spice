@@ -10,8 +10,8 @@
 xckp ckb CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xckn ckb CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* master, transparent with CK low; the keepers are minimum size so the gates overwrite
-* them at ss_cold
+* master, transparent with CK low; the clocked keepers are minimum size, because they
+* only hold the node between edges
 xmtp D CK m VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtn D ckb m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmap mx m VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -82,6 +82,9 @@ xn3 Y C n2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+
 * in every bit. A dummy gate on each buffer output makes up the difference to the
 * widest slice (sum_p, sum_n, bit 7's), so the buffer sees the same load in every bit.
 .subckt qdac_driver_bit Q SN GP GN VDD VSS wpn=1u wpp=2u wnp=2u wnn=1u ngp=1 ngn=1 sum_p=17.30u sum_n=16.83u
+* NOR3 and NAND3 as fractions of the inverter that they drive, every device at least
+* 0.3 um. NAND3's NMOS is wide so that gn follows gp soon after VDD/2, whatever the
+* shape of the gp line: with 0.12 that edge spread 57 ps over the bits at ss_cold.
 .param nor_p={nint((wpn+wpp)*0.3/10n)*10n} nor_n={nint((wpn+wpp)*0.25/10n)*10n}
 .param nand_n={nint((wnp+wnn)*0.5/10n)*10n} nand_p={nint((wnp+wnn)*0.35/10n)*10n}
 .param pad_p={nint((sum_p-wpn-wpp)*0.55/10n)*10n+0.15u} pad_n={nint((sum_n-wnp-wnn)*0.85/10n)*10n+0.15u}
