@@ -1,6 +1,6 @@
 colqdac driver: DNL of the charge per sample into BB held at VCM, the driver driving the array from its own flops
 .include ../spice/qdac_driver.spice
-* KLU and reltol 1e-4 as in the array bench, whose DNL they hold within 0.015 LSB
+* KLU and reltol 1e-4, as in the array bench
 .option klu reltol=1e-4
 .param tsample=15.625n
 
