@@ -10,6 +10,8 @@ acodein [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi] cal_code_in
 * reset release on the rising edge at 27 T
 Vrstn rstn_src 0 pwl(0 0 {27*tsample-50p} 0 {27*tsample+50p} {vdd})
 Rrstn rstn_src rstn_pin 1k
+* The driver's RSTN is bench.inc's, released at half a sample, and not rst_n: the
+* untrimmed time constant is measured with code 64 passed through the sequencer in reset.
 Crstn rstn_pin 0 2f
 .include sequencer.inc
 

@@ -9,6 +9,9 @@ acodein [dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dsi] caltone_code_in
 * reset release on the rising edge at 5 T
 Vrstn rstn_src 0 pwl(0 0 {5*tsample-50p} 0 {5*tsample+50p} {vdd})
 Rrstn rstn_src rstn_pin 1k
+* the driver is reset by the sequencer's own rst_n pin, as in the product
+.param rstn_from_sequencer=1
+Vrstn_driver rstn_pin RSTN 0
 .include sequencer.inc
 
 .control
