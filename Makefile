@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc build/codes/caltone_pwl.inc
 COSIM := build/cosim/qdac_seq_cosim.so
-LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
+LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds build/layout/qdac_driver.gds
 
 .PHONY: all tone test check cosim codes layout layout-png block-params tap-ratio hd3-sweep model-params model-records crossed results clean
 
@@ -30,6 +30,9 @@ layout: $(LAYOUT)
 
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
+
+# the driver takes its sizes from its schematic and its places from the array's straps
+build/layout/qdac_driver.gds: layout/schematic.py layout/qdac_array.py spice/qdac_driver.spice
 
 # pictures of the drawn blocks for the docs
 layout-png: doc/qdac_array.png doc/cbb_bank.png

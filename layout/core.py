@@ -1,4 +1,4 @@
-"""Draw qdac_array and cbb_bank into GDS files: python3 layout/core.py OUTDIR [BLOCK ...]."""
+"""Draw the layout blocks into GDS files: python3 layout/core.py OUTDIR [BLOCK ...]."""
 
 import importlib
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-BLOCKS = ("qdac_array", "cbb_bank")
+BLOCKS = ("qdac_array", "cbb_bank", "qdac_driver")
 
 
 def main(argv=None):

@@ -39,6 +39,12 @@ STRAP_X0, STRAP_PITCH, STRAP_WIDTH = -9.8, 1.2, 0.3
 WEST_STRAPS = ["VSS", "VDD"] + [f"{kind}{bit}" for bit in range(7, -1, -1) for kind in ("gn", "gp")]
 SPINE_X = (COLUMNS * PITCH_X + 13.0, COLUMNS * PITCH_X + 14.0)
 
+# The driver's slice of each bit lies west of the straps (layout/qdac_driver.py), and its two lines
+# run straight east to them. Bits 4 to 0 have straps one row long, so their straps, and bit 5's,
+# also reach over their own slice: bottom of each bit's slice, and the slices' pitch.
+DRIVER_SLICE_Y = {7: 77.0, 6: 117.0, 5: 137.0, 4: 157.0, 0: 177.0, 1: 197.0, 2: 217.0, 3: 237.0}
+DRIVER_SLICE_PITCH = 20.0
+
 VIA = 0.19
 SALBLOCK = (28, 0)
 
@@ -67,6 +73,21 @@ def track_y(index):
 def strap_x(name):
     left = STRAP_X0 - WEST_STRAPS.index(name) * STRAP_PITCH
     return left - STRAP_WIDTH, left
+
+
+def strap_span(name):
+    """Bottom and top of a west strap: over every row that its line or supply reaches."""
+    rows = [row for row in range(ROWS) if name in ("VSS", "VDD")
+            or any(f"{kind}{bit_at(row, column)}" == name for column in range(COLUMNS) for kind in ("gp", "gn"))]
+    if name in ("VSS", "VDD"):
+        rail = VSS_RAIL if name == "VSS" else VDD_RAIL
+        span = (rows[0] * PITCH_Y + rail[0], rows[-1] * PITCH_Y + rail[1])
+    else:
+        kind, bit = name[:2], int(name[2:])
+        ys = [row * PITCH_Y + y for row in rows for y in track_y(track(row, kind, bit))]
+        ys += [DRIVER_SLICE_Y[bit] + 0.5, DRIVER_SLICE_Y[bit] + DRIVER_SLICE_PITCH - 0.5]
+        span = (min(ys), max(ys))
+    return span[0] - 0.1, span[1] + 0.1
 
 
 def box(x1, y1, x2, y2):
@@ -267,17 +288,9 @@ def draw():
 
     # west straps, each one port
     for name in WEST_STRAPS:
-        rows = [row for row in range(ROWS) if name in ("VSS", "VDD")
-                or any(f"{kind}{bit_at(row, column)}" == name for column in range(COLUMNS) for kind in ("gp", "gn"))]
-        if name in ("VSS", "VDD"):
-            rail = VSS_RAIL if name == "VSS" else VDD_RAIL
-            span = (rows[0] * PITCH_Y + rail[0], rows[-1] * PITCH_Y + rail[1])
-        else:
-            kind, bit = name[:2], int(name[2:])
-            ys = [row * PITCH_Y + y for row in rows for y in track_y(track(row, kind, bit))]
-            span = (min(ys), max(max(ys), min(ys) + 0.6))
         left, right = strap_x(name)
-        drawing.pin("Metal3", box(left, span[0] - 0.1, right, span[1] + 0.1), name)
+        bottom, top = strap_span(name)
+        drawing.pin("Metal3", box(left, bottom, right, top), name)
 
     # BB spine on the east, and the reference ports on the north row's straps
     first, last = BB_LINE[0], (ROWS - 1) * PITCH_Y + BB_LINE[1]
