@@ -37,15 +37,20 @@ SLICE_OF_GROUP = {"clock": "sign"}
 OTHER_SLICES = ["sign", "rsti", "stbi"]
 SLICE_GAP = 0.6
 
+# gate lines and outputs that leave their slice on the east, and the part of the channel they leave from
+OUTPUTS = {f"gp{bit}": "p" for bit in BITS} | {f"gn{bit}": "n" for bit in BITS} | {"RST": "p", "STB": "p"}
+
 # device slots, in um
 MIN_FINGER, MIN_LENGTH = 0.15e-6, 0.13e-6
 GATE_GAP = 0.5          # gate contact column to the device's first diffusion strip
 SLOT_GAP = 0.5          # last diffusion strip to the next device's gate contact column
 STUB_W = 0.22
 PAD_W, PAD_H = 0.22, 0.30
-TRACK_W, TRACK_PITCH = 0.24, 0.5
+TRACK_W, TRACK_PITCH = 0.24, 0.46
 TRACK_END = 0.17        # track past its outermost via
+PART_GAP = 0.1          # between the two parts of the channel, where NMOS and PMOS stubs meet end to end
 RISER_W, RISER_SPACE = 0.22, 0.5
+TAP_CLEARANCE = 0.65    # riser to a spine's tap, whose Metal3 pad is 0.6 um wide
 VIA = 0.19
 VIA_END = VIA / 2 + 0.05
 
@@ -56,7 +61,8 @@ BAR_GAP = 0.10
 WELL_DOWN = 0.45
 
 # columns of the west spine region and the east end, from the west edge
-SPINE_PITCH = 1.0
+SPINE_PITCH = 1.5
+INNER_SPINE_MIN, INNER_SPINE_GAP = 10.0, 1.0
 STRAP_W = 1.0
 SPINE_W = 0.4
 EAST_GAP = 1.0          # core's east edge to the westmost strap of the array
@@ -104,6 +110,7 @@ class Net:
     exit: float = None
     exit_row: str = None
     riser: float = None
+    attach: str = None
     tracks: dict = field(default_factory=dict)
 
 
@@ -132,6 +139,17 @@ class Slice:
                     cursor[kind] = x_kind
         self.end = max(cursor.values())
 
+    def shift(self, dx):
+        for placed in self.placed:
+            placed.x0 += dx
+            placed.gate_x += dx
+            placed.strips = [(x + dx, bottom, top, net) for x, bottom, top, net in placed.strips]
+        self.end += dx
+
+    def pin_xs(self, net):
+        return [x for placed in self.placed for x, _, _, name in placed.strips if name == net] + \
+            [placed.gate_x for placed in self.placed if placed.device.gate == net]
+
     def groups(self):
         groups, order = defaultdict(list), []
         for device in self.devices:
@@ -139,7 +157,9 @@ class Slice:
             if key not in groups:
                 order.append(key)
             groups[key].append(device)
-        return [groups[key] for key in order]
+        # the last stages go to the east end, next to their exits
+        last = [key for key in order if any({device.drain, device.source} & set(OUTPUTS) for device in groups[key])]
+        return [groups[key] for key in order if key not in last] + [groups[key] for key in last]
 
     def place_device(self, device, gate_x, cells):
         finger = device.w / device.ng
@@ -216,8 +236,8 @@ class Slice:
                 raise LayoutError(f"{self.name}: net {name} reaches only one terminal")
         self.nets = nets
 
-        # risers, away from each other
-        risers = []
+        # risers, away from each other and from the spines' taps
+        risers = [(x, TAP_CLEARANCE) for x in spines.values()]
         for net in sorted(nets.values(), key=lambda net: min(pin.x for pin in net.pins)):
             rows = {pin.row for pin in net.pins}
             if rows != {"n", "p"}:
@@ -227,44 +247,59 @@ class Slice:
             high = min(max(xs["n"]), max(xs["p"]))
             centre = (low + high) / 2 if low <= high else (min(xs["n"] + xs["p"]) + max(xs["n"] + xs["p"])) / 2
             net.riser = self.free_column(centre, risers)
-            risers.append(net.riser)
+            risers.append((net.riser, RISER_SPACE))
 
-        # track intervals in each part of the channel, then the left-edge assignment
-        segments = {"n": [], "p": []}
+        # Track intervals in each part of the channel. A net with terminals in both rows reaches its
+        # spine or west port from the part that is less crowded on the way there.
+        segments = {"n": {}, "p": {}}
         for net in nets.values():
-            rows = {pin.row for pin in net.pins}
-            for row in rows:
+            for row in {pin.row for pin in net.pins}:
                 xs = [pin.x for pin in net.pins if pin.row == row]
-                if net.riser is not None:
-                    xs.append(net.riser)
-                segments[row].append([net, xs])
-            attach = net.exit_row if net.exit_row in rows else ("n" if "n" in rows else "p")
-            for entry in segments[attach]:
-                if entry[0] is net:
-                    entry[1] += [x for x in (net.spine, net.exit) if x is not None]
-                    if net.west:
-                        entry[1].append(TRACK_END)
+                segments[row][net.name] = xs + ([net.riser] if net.riser is not None else [])
+        for net in sorted(nets.values(), key=lambda net: net.name):
+            rows = sorted({pin.row for pin in net.pins})
+            if net.exit_row in rows:
+                net.attach = net.exit_row
+            elif len(rows) == 1:
+                net.attach = rows[0]
+            else:
+                west = min(x for x in (net.spine, TRACK_END if net.west else None) if x is not None) \
+                    if net.spine is not None or net.west else None
+                if west is None:
+                    net.attach = "n"
+                else:
+                    def crowd(row):
+                        reach = (west, min(segments[row][net.name]))
+                        return sum(1 for xs in segments[row].values() if min(xs) < reach[1] and max(xs) > reach[0])
+                    net.attach = min(rows, key=crowd)
+            extra = [x for x in (net.spine, net.exit, TRACK_END if net.west else None) if x is not None]
+            segments[net.attach][net.name] += extra
+
+        # Left-edge assignment, track 0 outermost: the bottom one in the NMOS part, the top one in
+        # the PMOS part. A gate line takes track 0 of its part, so the two lines of a bit lie far apart.
         self.tracks = {}
         for row in ("n", "p"):
             ends = []
-            for net, xs in sorted(segments[row], key=lambda entry: min(entry[1])):
+            order = sorted(segments[row].items(), key=lambda item: (nets[item[0]].exit_row != row, min(item[1])))
+            for name, xs in order:
                 start, stop = min(xs) - TRACK_END, max(xs) + TRACK_END
                 if stop - start < 0.7:
                     stop = start + 0.7
-                for index, end in enumerate(ends):
-                    if start - end >= 0.3:
-                        ends[index] = stop
+                spans = ends if nets[name].exit_row != row else []
+                for index, taken in enumerate(spans):
+                    if all(start - high >= 0.3 or low - stop >= 0.3 for low, high in taken):
+                        taken.append((start, stop))
                         break
                 else:
                     index = len(ends)
-                    ends.append(stop)
-                net.tracks[row] = (index, start, stop)
+                    ends.append([(start, stop)])
+                nets[name].tracks[row] = (index, start, stop)
             self.tracks[row] = len(ends)
 
     def free_column(self, centre, taken):
         for step in range(400):
             for x in (centre + step * 0.05, centre - step * 0.05):
-                if all(abs(x - other) >= RISER_SPACE for other in taken):
+                if all(abs(x - other) >= space for other, space in taken):
                     return round(x, 3)
         raise LayoutError(f"{self.name}: no room for a riser near x = {centre:.2f} um")
 
@@ -278,9 +313,8 @@ class Slice:
         self.n_band = n_top + BAR_GAP
         first = self.n_band + PAD_H + 0.25
         self.track_y = {"n": [first + index * TRACK_PITCH for index in range(self.tracks["n"])]}
-        start = first + self.tracks["n"] * TRACK_PITCH
-        self.track_y["p"] = [start + index * TRACK_PITCH for index in range(self.tracks["p"])]
-        last = start + (self.tracks["p"] - 1) * TRACK_PITCH
+        last = first + (self.tracks["n"] + self.tracks["p"] - 1) * TRACK_PITCH + PART_GAP
+        self.track_y["p"] = [last - index * TRACK_PITCH for index in range(self.tracks["p"])]
         self.p_band = last + 0.25 + PAD_H
         self.p_bottom = self.p_band + BAR_GAP
         self.p_top = self.p_bottom + self.row_height["p"]
@@ -386,9 +420,7 @@ class Slice:
 
     def external_y(self, net):
         """Track of the net that reaches its spine, exit or west port."""
-        rows = set(net.tracks)
-        row = net.exit_row if net.exit_row in rows else ("n" if "n" in rows else "p")
-        return self.y_of(net, row)
+        return self.y_of(net, net.attach)
 
 
 def slices_of(devices):
@@ -438,7 +470,7 @@ def slices_of(devices):
     missing = ({f"bit{bit}" for bit in BITS} | set(OTHER_SLICES)) - set(slices)
     if missing:
         raise LayoutError(f"no devices for slices {sorted(missing)}")
-    return dict(slices)
+    return dict(slices), owner
 
 
 def floorplan():
@@ -464,7 +496,8 @@ def draw(schematic=SCHEMATIC):
 
     layout = kit.new_layout()
     cell_cache = {}
-    slices = {name: Slice(name, layout, members) for name, members in slices_of(devices).items()}
+    members, owner = slices_of(devices)
+    slices = {name: Slice(name, layout, group) for name, group in members.items()}
 
     # spines: nets shared by slices, RSTN first so that its pin can run west
     seen = defaultdict(set)
@@ -472,15 +505,25 @@ def draw(schematic=SCHEMATIC):
         for device in piece.devices:
             for net in (device.drain, device.gate, device.source):
                 seen[net].add(name)
+    for piece in slices.values():
+        piece.place(0.0, cell_cache)
+
+    # Spines whose terminals all lie well inside the slices (the sign spine) run north just west
+    # of their first terminal, so their tracks stay short. The others run in the west region,
+    # where the clock spine lies between the two supply straps, which shield it.
     spine_nets = sorted((net for net, where in seen.items() if len(where) > 1 and net not in ("VDD", "VSS")),
                         key=lambda net: (net != "RSTN", net))
-    spines = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
-    west_straps = {"VSS": 1.0 + len(spines) * SPINE_PITCH + 0.5}
-    west_straps["VDD"] = west_straps["VSS"] + STRAP_W + 1.0
+    first = {net: min(x for piece in slices.values() for x in piece.pin_xs(net)) for net in spine_nets}
+    inner = {net: x - INNER_SPINE_GAP for net, x in first.items() if x > INNER_SPINE_MIN and net != "RSTN"}
+    clock = {device.drain for device in devices if owner[device.path[0]] == "clock"} & set(spine_nets)
+    columns = [net for net in spine_nets if net not in clock and net not in inner] + ["VSS"] + sorted(clock) + ["VDD"]
+    position = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(columns)}
+    west_straps = {net: position.pop(net) for net in ("VSS", "VDD")}
     x_devices = west_straps["VDD"] + STRAP_W / 2 + 1.5
-
+    spines = position | {net: x + x_devices for net, x in inner.items()}
     for piece in slices.values():
-        piece.place(x_devices, cell_cache)
+        piece.shift(x_devices)
+
     x_end = max(piece.end for piece in slices.values())
     east_straps = {"VSS": x_end + 1.5}
     east_straps["VDD"] = east_straps["VSS"] + STRAP_W + 1.0
@@ -488,10 +531,9 @@ def draw(schematic=SCHEMATIC):
     x_stb, x_rst = x_exit + 1.2, x_exit + 2.4
     width = x_rst + 1.0
 
-    outputs = {f"gp{bit}": "p" for bit in BITS} | {f"gn{bit}": "n" for bit in BITS} | {"RST": "p", "STB": "p"}
     west_ports = {"CLK", "RSTN", "SGN", "RSTI", "STBI"} | {f"D{bit}" for bit in BITS}
     for piece in slices.values():
-        piece.route(spines, {net: (x_exit, row) for net, row in outputs.items()}, west_ports - set(spines))
+        piece.route(spines, {net: (x_exit, row) for net, row in OUTPUTS.items()}, west_ports - set(spines))
         piece.plan()
         piece.draw(width)
 
