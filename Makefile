@@ -34,11 +34,14 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 # the driver takes its sizes from its schematic and its places from the array's straps
 build/layout/qdac_driver.gds: layout/schematic.py layout/qdac_array.py spice/qdac_driver.spice
 
-# pictures of the drawn blocks for the docs
-layout-png: doc/qdac_array.png doc/cbb_bank.png
+# pictures of the drawn blocks for the docs; the driver is shown beside the array
+layout-png: doc/qdac_array.png doc/cbb_bank.png doc/qdac_driver.png
 
 doc/%.png: build/layout/%.gds doc/layout_png.py
 	$(PYTHON) doc/layout_png.py $< $@
+
+doc/qdac_driver.png: build/layout/qdac_driver.gds build/layout/qdac_array.gds doc/layout_png.py
+	$(PYTHON) doc/layout_png.py build/layout/qdac_driver.gds build/layout/qdac_array.gds $@
 
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim

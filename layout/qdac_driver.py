@@ -1,11 +1,4 @@
-"""qdac_driver: eleven retiming slices west of qdac_array's gate-line straps, sized from the schematic.
-
-Every slice is a strip of NMOS below and PMOS above a two-part channel. NMOS terminals reach Metal2
-tracks in the lower part and PMOS terminals tracks in the upper part, over Metal1 stubs, and a net with
-terminals in both rows joins its two tracks with a Metal3 riser. Spines and supply straps run north on
-Metal4 west of the devices, and each gate line leaves its slice east on Metal4 to a Metal3 pad over
-its own strap of the array.
-"""
+"""qdac_driver: eleven retiming slices beside qdac_array's gate-line straps, sized from the schematic."""
 
 import sys
 from collections import defaultdict, deque
@@ -67,7 +60,6 @@ STRAP_W = 1.0
 SPINE_W = 0.4
 EAST_GAP = 1.0          # core's east edge to the westmost strap of the array
 RUN_W = 0.3
-STRICT = True
 
 
 class LayoutError(RuntimeError):
@@ -88,7 +80,6 @@ class Pin:
     net: str
     x: float
     row: str            # "n" or "p"
-    end: float          # y where the stub starts: top of an NMOS strip or pad, bottom of a PMOS one
 
 
 @dataclass
@@ -115,7 +106,12 @@ class Net:
 
 
 class Slice:
-    """One strip of devices with its own rails and channel, drawn into a cell of its own."""
+    """One strip of devices with its own rails and channel, drawn into a cell of its own.
+
+    NMOS sit on the VSS rail and PMOS hang from the VDD rail. Between them, NMOS terminals reach
+    Metal2 tracks in the lower part of the channel and PMOS terminals tracks in the upper part, on
+    Metal1 stubs, and a net with terminals in both rows joins its two tracks with a Metal3 riser.
+    """
 
     def __init__(self, name, layout, devices):
         self.name = name
@@ -220,9 +216,9 @@ class Slice:
             supply = "VSS" if kind == "n" else "VDD"
             for x, bottom, top, net in placed.strips:
                 if net != supply:
-                    nets.setdefault(net, Net(net)).pins.append(Pin(net, x, kind, None))
+                    nets.setdefault(net, Net(net)).pins.append(Pin(net, x, kind))
             nets.setdefault(placed.device.gate, Net(placed.device.gate)).pins.append(
-                Pin(placed.device.gate, placed.gate_x, kind, None))
+                Pin(placed.device.gate, placed.gate_x, kind))
 
         for name, net in nets.items():
             if name in spines:
@@ -621,7 +617,7 @@ def draw(schematic=SCHEMATIC):
                 continue
             left, right = qdac_array.strap_x(net.name)
             bottom, top = qdac_array.strap_span(net.name)
-            if STRICT and not bottom + 0.3 <= y_run <= top - 0.3:
+            if not bottom + 0.3 <= y_run <= top - 0.3:
                 raise LayoutError(f"{net.name} leaves its slice at y = {y_run:.2f} um, outside its strap "
                                   f"({bottom:.2f} to {top:.2f} um)")
             centre = (left + right) / 2
