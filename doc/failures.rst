@@ -200,3 +200,30 @@ The driver's gate edges differ from bit to bit (bit 7's PMOS turns on 86 ps afte
 charge in its first sample than C_on alone says. The model now adds g·d_b to C_on and C_off for each
 bit, with d_b from the edges deck in ``modelparams``, and the sweep at tt agrees with the five
 transistor points to 2.3 dB.
+
+Driver stubs met end to end across the channel
+----------------------------------------------
+
+``layout/qdac_driver.py`` routes each slice in a channel of two parts, NMOS stubs up to the lower
+tracks and PMOS stubs down to the upper ones. Where an NMOS and a PMOS terminal of different nets share
+a column, their stubs end on the two tracks next to the middle of the channel. Each end carries its
+Via1 with the 0.05 um end enclosure (V1.c1), so at a track pitch of 0.46 um the two ends came
+0.17 um apart and failed M1.b. The parts are now 0.1 um further apart than the pitch.
+
+Driver fingers under the kit's minimum
+--------------------------------------
+
+A draft of the driver's schematic sized bit 7's dummy gates as a rounded share of the other bits'
+widths plus 0.15 um, and the rounding came out at -0.01 um, so the PCell drew an Activ 0.14 um wide
+and DRC failed Act.a. The layout script now stops on any finger under 0.15 um by 0.13 um and names
+the device, before anything is drawn.
+
+Driver nets that differ only in case
+------------------------------------
+
+A draft of the driver's schematic called the flops' slave reset ``rst`` and the reset switch's output
+``RST``. SPICE reads node names without regard to case, so the two are one net in ngspice and in
+LVS, and the reset switch's driver would have driven every flop's reset. The layout script's first
+reader kept them apart and drew a layout that could not match. ``layout/schematic.py`` now folds
+names to one case as SPICE does, so such a pair shows up as one net and the script stops, because
+the two slices that the net joins both claim the flops.
