@@ -226,4 +226,4 @@ A draft of the driver's schematic called the flops' slave reset ``rst`` and the 
 LVS, and the reset switch's driver would have driven every flop's reset. The layout script's first
 reader kept them apart and drew a layout that could not match. ``layout/schematic.py`` now folds
 names to one case as SPICE does, so such a pair shows up as one net and the script stops, because
-the two slices that the net joins both claim the flops.
+the port then reaches every flop.

@@ -440,6 +440,9 @@ def slices_of(devices):
         for seed in seeds:
             if seed not in users:
                 raise LayoutError(f"port {seed} reaches no device")
+            if len(users[seed]) > 2:
+                raise LayoutError(f"port {seed} reaches {len(users[seed])} instances ({', '.join(sorted(users[seed])[:4])}, "
+                                  f"...), where a slice's port reaches one or two; is it a net of another name?")
             queue.extend(users[seed])
         while queue:
             top = queue.popleft()
