@@ -221,9 +221,10 @@ the device, before anything is drawn.
 Driver nets that differ only in case
 ------------------------------------
 
-A draft of the driver's schematic called the flops' slave reset ``rst`` and the reset switch's output
-``RST``. SPICE reads node names without regard to case, so the two are one net in ngspice and in
-LVS, and the reset switch's driver would have driven every flop's reset. The layout script's first
-reader kept them apart and drew a layout that could not match. ``layout/schematic.py`` now folds
+The stand-in netlist that the driver's layout was first drawn from, and a draft of the driver's
+schematic, both called the flops' slave reset ``rst`` and the reset switch's output ``RST``. SPICE
+reads node names without regard to case, so the two are one net in ngspice and in LVS, and the reset
+switch's driver would have driven every flop's reset. The layout script's first reader kept them
+apart and drew a layout that failed LVS. ``layout/schematic.py`` now folds
 names to one case as SPICE does, so such a pair shows up as one net and the script stops, because
 the port then reaches every flop.
