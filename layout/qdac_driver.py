@@ -2,7 +2,7 @@
 
 import sys
 from collections import defaultdict, deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -22,7 +22,9 @@ PORTS = (["VDD", "VSS", "CLK", "RSTN"] + [f"D{bit}" for bit in BITS] + ["SGN", "
 # the sign slice, which also holds the clock buffer.
 SEEDS = {f"bit{bit}": [f"D{bit}", f"gp{bit}", f"gn{bit}"] for bit in BITS}
 SEEDS.update({"sign": ["SGN"], "clock": ["CLK"], "rsti": ["RSTI", "RST"], "stbi": ["STBI", "STB"]})
-SLICE_OF_GROUP = {"clock": "sign"}
+SLICE_OF_GROUP = {"clock": "sign", "common": "sign"}
+SHARED = ("clock", "common")
+DRIVER_TAP = ".driver"
 
 # Each bit's slice sits where qdac_array's straps of that bit reach (DRIVER_SLICE_Y). The other
 # slices take the free places of the same pitch, south to north, so RSTI and STBI end up at the
@@ -252,7 +254,11 @@ class Slice:
             for row in {pin.row for pin in net.pins}:
                 xs = [pin.x for pin in net.pins if pin.row == row]
                 segments[row][net.name] = xs + ([net.riser] if net.riser is not None else [])
-        for net in sorted(nets.values(), key=lambda net: net.name):
+        def reach(net):
+            ends = [x for x in (net.spine, TRACK_END if net.west else None) if x is not None]
+            return (min(ends) if ends else float("inf"), net.name)
+
+        for net in sorted(nets.values(), key=reach):
             rows = sorted({pin.row for pin in net.pins})
             if net.exit_row in rows:
                 net.attach = net.exit_row
@@ -264,9 +270,11 @@ class Slice:
                 if west is None:
                     net.attach = "n"
                 else:
+                    # The clock buffer's own tap is left out, so the flop beside it is tapped as the others.
                     def crowd(row):
                         reach = (west, min(segments[row][net.name]))
-                        return sum(1 for xs in segments[row].values() if min(xs) < reach[1] and max(xs) > reach[0])
+                        return sum(1 for name, xs in segments[row].items()
+                                   if min(xs) < reach[1] and max(xs) > reach[0] and not name.endswith(DRIVER_TAP))
                     net.attach = min(rows, key=crowd)
             extra = [x for x in (net.spine, net.exit, TRACK_END if net.west else None) if x is not None]
             segments[net.attach][net.name] += extra
@@ -276,7 +284,8 @@ class Slice:
         self.tracks = {}
         for row in ("n", "p"):
             ends = []
-            order = sorted(segments[row].items(), key=lambda item: (nets[item[0]].exit_row != row, min(item[1])))
+            order = sorted(segments[row].items(), key=lambda item: (nets[item[0]].exit_row != row,
+                                                                     item[0].endswith(DRIVER_TAP), min(item[1])))
             for name, xs in order:
                 start, stop = min(xs) - TRACK_END, max(xs) + TRACK_END
                 if stop - start < 0.7:
@@ -455,17 +464,31 @@ def slices_of(devices):
                 if len(users[net]) <= 2:
                     queue.extend(users[net])
     for top in instances:
-        owner.setdefault(top, "sign")
+        owner.setdefault(top, "common")
+
+    # Within a slice, groups in the order of SEEDS, and each group's instances from its input port
+    # on, so that every flop sits at the west end of its slice, where the clock spine taps it.
+    depth = {}
+    for group, seeds in SEEDS.items():
+        queue = deque((top, 0) for top in users[seeds[0]])
+        while queue:
+            top, level = queue.popleft()
+            if top in depth or owner[top] != group:
+                continue
+            depth[top] = level
+            for net in nets_of[top]:
+                if len(users[net]) <= 2:
+                    queue.extend((other, level + 1) for other in users[net])
+    group_order = list(SEEDS) + ["common"]
+    order = {top: index for index, top in enumerate(instances)}
 
     slices = defaultdict(list)
     for device in devices:
         group = owner[device.path[0]]
         slices[SLICE_OF_GROUP.get(group, group)].append(device)
-    order = {top: index for index, top in enumerate(instances)}
-    group_order = list(SEEDS)
-    for name, members in slices.items():
-        members.sort(key=lambda device: (group_order.index(owner[device.path[0]]) if owner[device.path[0]] in group_order
-                                         else len(group_order), order[device.path[0]]))
+    for members in slices.values():
+        members.sort(key=lambda device: (group_order.index(owner[device.path[0]]),
+                                         depth.get(device.path[0], len(instances)), order[device.path[0]]))
     missing = ({f"bit{bit}" for bit in BITS} | set(OTHER_SLICES)) - set(slices)
     if missing:
         raise LayoutError(f"no devices for slices {sorted(missing)}")
@@ -496,30 +519,42 @@ def draw(schematic=SCHEMATIC):
     layout = kit.new_layout()
     cell_cache = {}
     members, owner = slices_of(devices)
-    slices = {name: Slice(name, layout, group) for name, group in members.items()}
 
     # spines: nets shared by slices, RSTN first so that its pin can run west
     seen = defaultdict(set)
-    for name, piece in slices.items():
-        for device in piece.devices:
+    for name, group in members.items():
+        for device in group:
             for net in (device.drain, device.gate, device.source):
                 seen[net].add(name)
+    spine_nets = sorted((net for net, where in seen.items() if len(where) > 1 and net not in ("VDD", "VSS")),
+                        key=lambda net: (net != "RSTN", net))
+
+    # The clock buffer and the reset inverter reach their spines on taps of their own, so the
+    # flop beside them is tapped like the other ten.
+    clock = {device.drain for device in devices if owner[device.path[0]] == "clock"} & set(spine_nets)
+    shared = {net for device in devices if owner[device.path[0]] in SHARED
+              for net in (device.drain, device.gate, device.source)} & set(spine_nets)
+    for group in members.values():
+        for index, device in enumerate(group):
+            if owner[device.path[0]] in SHARED:
+                group[index] = replace(device, **{terminal: getattr(device, terminal) + DRIVER_TAP
+                                                  for terminal in ("drain", "gate", "source")
+                                                  if getattr(device, terminal) in shared})
+    slices = {name: Slice(name, layout, group) for name, group in members.items()}
     for piece in slices.values():
         piece.place(0.0, cell_cache)
 
     # Spines whose terminals all lie well inside the slices (the sign spine) run north just west
     # of their first terminal, so their tracks stay short. The others run in the west region,
     # where the clock spine lies between the two supply straps, which shield it.
-    spine_nets = sorted((net for net, where in seen.items() if len(where) > 1 and net not in ("VDD", "VSS")),
-                        key=lambda net: (net != "RSTN", net))
     first = {net: min(x for piece in slices.values() for x in piece.pin_xs(net)) for net in spine_nets}
     inner = {net: x - INNER_SPINE_GAP for net, x in first.items() if x > INNER_SPINE_MIN and net != "RSTN"}
-    clock = {device.drain for device in devices if owner[device.path[0]] == "clock"} & set(spine_nets)
     columns = [net for net in spine_nets if net not in clock and net not in inner] + ["VSS"] + sorted(clock) + ["VDD"]
     position = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(columns)}
     west_straps = {net: position.pop(net) for net in ("VSS", "VDD")}
     x_devices = west_straps["VDD"] + STRAP_W / 2 + 1.5
     spines = position | {net: x + x_devices for net, x in inner.items()}
+    spines |= {net + DRIVER_TAP: spines[net] for net in shared}
     for piece in slices.values():
         piece.shift(x_devices)
 
@@ -559,7 +594,7 @@ def draw(schematic=SCHEMATIC):
         shape(layer, item, "pin")
         shape(layer, db.Text(name, db.Trans(item.center())), "text")
 
-    def stack(x, y, low, high, pad=(0.6, 0.26)):
+    def stack(x, y, low, high, pad=(0.62, 0.24)):
         """Vias from Metal`low` up to Metal`high` at (x, y), with pads on the metals between."""
         for level in range(low, high):
             shape(["Via1", "Via2", "Via3", "Via4"][level - 1], centred(x, y, VIA))
