@@ -42,8 +42,8 @@ SPINE_X = (COLUMNS * PITCH_X + 13.0, COLUMNS * PITCH_X + 14.0)
 # The driver's slice of each bit lies west of the straps (layout/qdac_driver.py), and its two lines
 # run straight east to them. Bits 4 to 0 have straps one row long, so their straps, and bit 5's,
 # also reach over their own slice: bottom of each bit's slice, and the slices' pitch.
-DRIVER_SLICE_Y = {7: 77.0, 6: 117.0, 5: 137.0, 4: 157.0, 0: 177.0, 1: 197.0, 2: 217.0, 3: 237.0}
-DRIVER_SLICE_PITCH = 20.0
+DRIVER_SLICE_Y = {7: 97.0, 6: 113.0, 5: 145.0, 4: 161.0, 0: 177.0, 1: 193.0, 2: 209.0, 3: 225.0}
+DRIVER_SLICE_PITCH = 16.0
 
 VIA = 0.19
 SALBLOCK = (28, 0)

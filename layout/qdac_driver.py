@@ -1,5 +1,6 @@
 """qdac_driver: eleven retiming slices beside qdac_array's gate-line straps, sized from the schematic."""
 
+import math
 import sys
 from collections import defaultdict, deque
 from dataclasses import dataclass, field, replace
@@ -37,6 +38,9 @@ OUTPUTS = {f"gp{bit}": "p" for bit in BITS} | {f"gn{bit}": "n" for bit in BITS} 
 
 # device slots, in um
 MIN_FINGER, MIN_LENGTH = 0.15e-6, 0.13e-6
+MAX_FINGER = 2.0e-6
+GRID = 0.005
+WIDTH_TOLERANCE = 0.005 # half of LVS's
 GATE_GAP = 0.5          # gate contact column to the device's first diffusion strip
 SLOT_GAP = 0.5          # last diffusion strip to the next device's gate contact column
 STUB_W = 0.22
@@ -70,6 +74,11 @@ class LayoutError(RuntimeError):
 
 def box(x1, y1, x2, y2):
     return db.Box(kit.um(min(x1, x2)), kit.um(min(y1, y2)), kit.um(max(x1, x2)), kit.um(max(y1, y2)))
+
+
+def snap(value):
+    """To the kit's 5 nm drawing grid."""
+    return round(round(value / GRID) * GRID, 3)
 
 
 def centred(x, y, width, height=None):
@@ -120,6 +129,7 @@ class Slice:
         self.layout = layout
         self.devices = devices
         self.placed = []
+        self.split = []
         self.nets = {}
         self.height = None
 
@@ -164,22 +174,32 @@ class Slice:
         if finger < MIN_FINGER - 1e-12 or device.l < MIN_LENGTH - 1e-12:
             raise LayoutError(f"{self.name}: {device.name} has fingers of {finger * 1e6:.3f} um by "
                               f"{device.l * 1e6:.3f} um, under the kit's minimum")
-        params = {"w": f"{device.w * 1e6:.4g}u", "l": f"{device.l * 1e6:.4g}u", "ng": device.ng}
+
+        # A finger wider than the rows allow is split into whole fingers of the same device, so
+        # the slices keep their height whatever the sizes; W and L stay the schematic's.
+        fingers = device.ng * math.ceil(finger / MAX_FINGER - 1e-9)
+        if fingers != device.ng:
+            self.split.append(f"{device.name} {device.ng} to {fingers}")
+
+        # The PCell cuts each finger down to the 5 nm grid; rounding it here keeps the total nearer.
+        finger_um = round(device.w * 1e6 / fingers / GRID) * GRID
+        params = {"w": f"{finger_um * fingers:.4f}u", "l": f"{device.l * 1e6:.4f}u", "ng": fingers}
         key = ("nmos" if device.kind == "n" else "pmos", tuple(sorted(params.items())))
         if key not in cells:
             cells[key] = kit.pcell(self.layout, key[0], **params)
         cell = cells[key]
         strips = sorted({(shape.box.left, shape.box.right, shape.box.bottom, shape.box.top)
                          for shape in cell.shapes(kit.layer(self.layout, "Metal1")).each()})
-        fingers = [shape.box for shape in cell.shapes(kit.layer(self.layout, "GatPoly")).each()]
-        fingers = sorted({(b.left, b.bottom, b.right, b.top) for b in fingers})
-        if len(strips) != device.ng + 1 or len(fingers) != device.ng:
-            raise LayoutError(f"{self.name}: the PCell of {device.name} ({finger * 1e6:.3f} um fingers) "
-                              f"drew {len(strips)} strips and {len(fingers)} gates")
-        drawn = self.drawn_width(cell) * device.ng
-        if abs(drawn - device.w * 1e6) > 0.005 * device.w * 1e6:
+        gates = [shape.box for shape in cell.shapes(kit.layer(self.layout, "GatPoly")).each()]
+        gates = sorted({(b.left, b.bottom, b.right, b.top) for b in gates})
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            raise LayoutError(f"{self.name}: the PCell of {device.name} ({finger_um:.3f} um fingers) "
+                              f"drew {len(strips)} strips and {len(gates)} gates")
+        drawn = self.drawn_width(cell) * fingers
+        if abs(drawn - device.w * 1e6) > WIDTH_TOLERANCE * device.w * 1e6:
             raise LayoutError(f"{self.name}: {device.name} is drawn {drawn:.3f} um wide against "
-                              f"{device.w * 1e6:.3f} um in the schematic")
+                              f"{device.w * 1e6:.3f} um in the schematic, because its {fingers} fingers "
+                              f"must each be a whole number of {GRID * 1000:.0f} nm")
 
         supply = "VSS" if device.kind == "n" else "VDD"
         other = "VDD" if device.kind == "n" else "VSS"
@@ -192,7 +212,7 @@ class Slice:
         x0 = gate_x + GATE_GAP - (strips[0][0] + strips[0][1]) / 2000
         columns = [(x0 + (left + right) / 2000, bottom / 1000, top / 1000, even if index % 2 == 0 else odd)
                    for index, (left, right, bottom, top) in enumerate(strips)]
-        placed = Placed(device, cell, x0, gate_x, columns, fingers)
+        placed = Placed(device, cell, x0, gate_x, columns, gates)
         self.placed.append(placed)
         return placed
 
@@ -302,10 +322,11 @@ class Slice:
             self.tracks[row] = len(ends)
 
     def free_column(self, centre, taken):
+        centre = snap(centre)
         for step in range(400):
             for x in (centre + step * 0.05, centre - step * 0.05):
                 if all(abs(x - other) >= space for other, space in taken):
-                    return round(x, 3)
+                    return snap(x)
         raise LayoutError(f"{self.name}: no room for a riser near x = {centre:.2f} um")
 
     def active_box(self, placed):
@@ -611,7 +632,7 @@ def draw(schematic=SCHEMATIC):
                 taps.append(y_tap)
         low, high = min(taps) - 0.3, max(taps) + 0.3
         if net == "RSTN":
-            y_pin = (low + high) / 2
+            y_pin = snap((low + high) / 2)
             shape("Metal4", box(x_origin + x - SPINE_W / 2, low, x_origin + x + SPINE_W / 2, high))
             pin("Metal4", box(x_origin, y_pin - 0.2, x_origin + x, y_pin + 0.2), net)
         else:
@@ -663,6 +684,10 @@ def draw(schematic=SCHEMATIC):
             shape("Via3", centred(centre, y_run, VIA))
             pin("Metal3", box(left, y_run - 0.3, right, y_run + 0.3), net.name)
 
+    split = [entry for piece in slices.values() for entry in piece.split]
+    if split:
+        print(f"qdac_driver: fingers over {MAX_FINGER * 1e6:g} um split, ng from the schematic's to the drawn: "
+              + ", ".join(split), file=sys.stderr)
     return layout
 
 
