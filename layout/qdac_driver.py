@@ -376,7 +376,6 @@ class Slice:
             self.draw_net(shape, net)
 
     def draw_device(self, shape, placed):
-        layout = self.layout
         kind = placed.device.kind
         active = self.active_box(placed)
         if kind == "n":
@@ -471,8 +470,9 @@ def slices_of(devices):
             if seed not in users:
                 raise LayoutError(f"port {seed} reaches no device")
             if len(users[seed]) > 2:
-                raise LayoutError(f"port {seed} reaches {len(users[seed])} instances ({', '.join(sorted(users[seed])[:4])}, "
-                                  f"...), where a slice's port reaches one or two; is it a net of another name?")
+                some = ", ".join(sorted(users[seed])[:4])
+                raise LayoutError(f"port {seed} reaches {len(users[seed])} instances ({some}, ...), where a slice's "
+                                  f"port reaches one or two; is it a net of another name?")
             queue.extend(users[seed])
         while queue:
             top = queue.popleft()

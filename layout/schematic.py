@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+DRAWN_PARAMS = {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "nrd", "nrs", "trise", "sa", "sb", "sd"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpf])?[a-z]*(?![\w.])", re.IGNORECASE)
@@ -201,9 +202,10 @@ class Schematic:
             if model in MOS_MODELS:
                 if len(nodes) != 4:
                     raise SchematicError(f"{where}: {instance} needs drain, gate, source and bulk")
-                unknown = set(named) - {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "nrd", "nrs", "trise", "sa", "sb", "sd"}
+                unknown = set(named) - DRAWN_PARAMS
                 if unknown:
-                    raise SchematicError(f"{where}: {instance} has parameters that the layout cannot draw: {sorted(unknown)}")
+                    raise SchematicError(f"{where}: {instance} has parameters that the layout cannot draw: "
+                                         f"{sorted(unknown)}")
                 try:
                     size = {key: evaluate(named[key], scope) for key in ("w", "l") if key in named}
                     fingers = evaluate(named.get("ng", "1"), scope)
@@ -215,8 +217,9 @@ class Schematic:
                 if fingers != int(fingers) or fingers < 1 or times != int(times) or times < 1:
                     raise SchematicError(f"{where}: {instance} has ng or m that is no whole number")
                 drain, gate, source, bulk = (net(node) for node in nodes)
-                out.append(Transistor("_".join(path + (instance.lower(),)), MOS_MODELS[model], drain, gate, source, bulk,
-                                      size["w"] * times, size["l"], int(fingers) * int(times), path + (instance.lower(),)))
+                here = path + (instance.lower(),)
+                out.append(Transistor("_".join(here), MOS_MODELS[model], drain, gate, source, bulk,
+                                      size["w"] * times, size["l"], int(fingers) * int(times), here))
             elif model in self.subcircuits:
                 child = self.subcircuits[model]
                 if model in stack:
