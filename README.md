@@ -89,7 +89,7 @@ Design runs that CI does not make, each a make target:
 
 | target | what it runs |
 |---|---|
-| `make layout`, `make layout-png` | the GDS of the array and the bank into `build/layout/`, and their pictures in `doc/` |
+| `make layout`, `make layout-png` | the GDS of the array, the bank and the driver into `build/layout/`, and their pictures in `doc/` (the driver beside the array) |
 | `make block-params` | the `blockparams` bench at tt, recorded in `colqdac/block_params.toml` for the code generator |
 | `make tap-ratio` | the `tapratio` bench at tt, which prints the threshold tap's ratio |
 | `make hd3-sweep` | the tone at tt with the searched trim and two trim steps either side (`doc/calibration.rst`) |
@@ -108,7 +108,7 @@ folder, and `make results` writes the datasheet's results table from the folders
 |---|---|
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
 | `spice/checks/` | the array's unit deck, run as a bench of `signoff/qdac_array.toml` |
-| `layout/` | `core.py`, which draws the array and the bank with the kit's PCells |
+| `layout/` | `core.py`, which draws the array, the bank and the driver with the kit's PCells; the driver takes its sizes from its schematic through `schematic.py` |
 | `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build; `rtl/checks/` holds the co-simulation smoke deck, the logic bench and the reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for qdac_seq |
 | `colqdac/` | the code generator, the tone and power measurement, the model of errors and noise and its long records, the command benches, and the recorded block and model parameters |
