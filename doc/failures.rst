@@ -284,3 +284,12 @@ A draft of the driver's schematic sized bit 7's dummy gates as a rounded share o
 widths plus 0.15 um, and the rounding came out at -0.01 um, so the PCell drew an Activ 0.14 um wide
 and DRC failed Act.a. The layout script now stops on any finger under 0.15 um by 0.13 um and names
 the device, before anything is drawn.
+
+Driver schematic that LVS could not read
+----------------------------------------
+
+With the drawn driver named in ``signoff/qdac_driver.toml``, LVS and ``signoff extract`` stopped on
+``cannot work out the size {nint(...)}``. signoff works out device sizes itself and knows ``int``,
+``floor``, ``ceil``, ``min``, ``max``, ``abs``, ``pow`` and ``sqrt``, but not ngspice's ``nint``.
+With each ``nint(x)`` written as ``floor(x+0.5)`` in a copy of the schematic (the same 446
+devices and sizes), DRC and LVS pass.
