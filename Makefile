@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc \
   build/codes/sequencer_clock.txt build/codes/cal_code_in.txt build/codes/caltone_code_in.txt
 COSIM := build/cosim/qdac_seq_cosim.so
-LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds
+LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds build/layout/qdac_driver.gds
 
 .PHONY: all setup tone tone-mismatch test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results profile clean
 
@@ -45,6 +45,9 @@ layout: $(LAYOUT)
 build/layout/%.gds: layout/%.py layout/kit.py layout/core.py
 	$(PYTHON) layout/core.py build/layout $*
 
+# the driver takes its sizes from its schematic and its places from the array's straps
+build/layout/qdac_driver.gds: layout/schematic.py layout/qdac_array.py spice/qdac_driver.spice
+
 # the array and the bank abutted as in the macro: BB straps joined, DRC and LVS of the pair
 bb-join: build/layout/bb_join.gds
 	$(SIGNOFF) run layout/checks/bb_join.toml --only drc,lvs -j 2
@@ -59,11 +62,14 @@ array-rc: layout
 	$(SIGNOFF) sim rcx/qdac_array.toml array --corner tt --samples 0 --out build/array_rc/rc > build/array_rc/rc.log
 	$(PYTHON) doc/array_rc.py build/array_rc/c build/array_rc/rc doc/array_rc.rst
 
-# pictures of the drawn blocks for the docs
-layout-png: doc/qdac_array.png doc/cbb_bank.png
+# pictures of the drawn blocks for the docs; the driver is shown beside the array
+layout-png: doc/qdac_array.png doc/cbb_bank.png doc/qdac_driver.png
 
 doc/%.png: build/layout/%.gds doc/layout_png.py
 	$(PYTHON) doc/layout_png.py $< $@
+
+doc/qdac_driver.png: build/layout/qdac_driver.gds build/layout/qdac_array.gds doc/layout_png.py
+	$(PYTHON) doc/layout_png.py build/layout/qdac_driver.gds build/layout/qdac_array.gds $@
 
 $(COSIM): rtl/qdac_seq.sv rtl/qdac_seq_cosim.sv rtl/Makefile
 	$(MAKE) -C rtl COSIM_DIR=$(CURDIR)/build/cosim

@@ -333,3 +333,29 @@ Edges at the default tolerance
 With 0.1 ns steps at the default reltol the gate edges came out up to 40 ps later than with 20 ps
 steps, and the spread by up to 14 ps different. At reltol 1e-4 and 0.1 ns they agree with the
 20 ps run within 2 ps at half its CPU, so the edges and driver benches run that way.
+
+Driver stubs met end to end across the channel
+----------------------------------------------
+
+``layout/qdac_driver.py`` routes each slice in a channel of two parts, NMOS stubs up to the lower
+tracks and PMOS stubs down to the upper ones. Where an NMOS and a PMOS terminal of different nets share
+a column, their stubs end on the two tracks next to the middle of the channel. Each end carries its
+Via1 with the 0.05 um end enclosure (V1.c1), so at a track pitch of 0.46 um the two ends came
+0.17 um apart and failed M1.b. The parts are now 0.1 um further apart than the pitch.
+
+Driver fingers under the kit's minimum
+--------------------------------------
+
+A draft of the driver's schematic sized bit 7's dummy gates as a rounded share of the other bits'
+widths plus 0.15 um, and the rounding came out at -0.01 um, so the PCell drew an Activ 0.14 um wide
+and DRC failed Act.a. The layout script now stops on any finger under 0.15 um by 0.13 um and names
+the device, before anything is drawn.
+
+Driver schematic that LVS could not read
+----------------------------------------
+
+With the drawn driver named in ``signoff/qdac_driver.toml``, LVS and ``signoff extract`` stopped on
+``cannot work out the size {nint(...)}``. signoff works out device sizes itself and knows ``int``,
+``floor``, ``ceil``, ``min``, ``max``, ``abs``, ``pow`` and ``sqrt``, but not ngspice's ``nint``.
+With each ``nint(x)`` written as ``floor(x+0.5)`` in a copy of the schematic (the same 446
+devices and sizes), DRC and LVS pass.

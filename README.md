@@ -91,7 +91,7 @@ Design runs that CI does not make, each a make target:
 | target | what it runs |
 |---|---|
 | `make tone-mismatch` | the tone at tt without mismatch and on the five mismatch seeds, into `build/tone_mismatch/` (six transients on two cores, about 40 minutes) |
-| `make layout`, `make layout-png` | the GDS of the array and the bank into `build/layout/`, and their pictures in `doc/` |
+| `make layout`, `make layout-png` | the GDS of the array, the bank and the driver into `build/layout/`, and their pictures in `doc/` (the driver beside the array) |
 | `make bb-join` | the array and the bank abutted as in the macro (`layout/bb_join.py`): their BB straps must join along the bank's height, and the pair must pass DRC and LVS (`layout/checks/bb_join.toml`) |
 | `make array-rc` | the array bench at tt on the array extracted with wire resistance (`rcx/qdac_array.toml`) beside capacitance only, recorded in `doc/array_rc.rst` |
 | `make block-params` | the `blockparams` bench at tt, recorded in `colqdac/block_params.toml` for the code generator |
@@ -112,7 +112,7 @@ last `make check`.
 |---|---|
 | `spice/` | one subcircuit a block, and `colqdac.spice`, the level above |
 | `spice/checks/` | the array's unit deck and the driver's hold deck, run as benches of `signoff/qdac_array.toml` and `signoff/qdac_driver.toml` |
-| `layout/` | `core.py`, which draws the array and the bank with the kit's PCells, and `bb_join.py`, which abuts them; `layout/checks/` holds the configuration of the abutted pair |
+| `layout/` | `core.py`, which draws the array, the bank and the driver with the kit's PCells (the driver takes its sizes from its schematic through `schematic.py`), and `bb_join.py`, which abuts the array and the bank; `layout/checks/` holds the configuration of the abutted pair |
 | `rtl/` | `qdac_seq.sv`, its co-simulation wrapper and their build; `rtl/checks/` holds the co-simulation smoke deck, the logic bench and the reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for qdac_seq |
 | `colqdac/` | the code generator, the tone and power measurement, the model of errors and noise and its long records, the command benches, and the recorded block and model parameters |
