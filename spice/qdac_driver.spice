@@ -85,9 +85,9 @@ xn3 Y C n2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+
 * NOR3 and NAND3 as fractions of the inverter that they drive, every device at least
 * 0.3 um. NAND3's NMOS is wide so that gn follows gp soon after VDD/2, whatever the
 * shape of the gp line: with 0.12 that edge spread 57 ps over the bits at ss_cold.
-.param nor_p={nint((wpn+wpp)*0.3/10n)*10n} nor_n={nint((wpn+wpp)*0.25/10n)*10n}
-.param nand_n={nint((wnp+wnn)*0.5/10n)*10n} nand_p={nint((wnp+wnn)*0.35/10n)*10n}
-.param pad_p={nint((sum_p-wpn-wpp)*0.55/10n)*10n+0.15u} pad_n={nint((sum_n-wnp-wnn)*0.85/10n)*10n+0.15u}
+.param nor_p={floor((wpn+wpp)*0.3/10n+0.5)*10n} nor_n={floor((wpn+wpp)*0.25/10n+0.5)*10n}
+.param nand_n={floor((wnp+wnn)*0.5/10n+0.5)*10n} nand_p={floor((wnp+wnn)*0.35/10n+0.5)*10n}
+.param pad_p={floor((sum_p-wpn-wpp)*0.55/10n+0.5)*10n+0.15u} pad_n={floor((sum_n-wnp-wnn)*0.85/10n+0.5)*10n+0.15u}
 xbuf Q qbuf_n qbuf VDD VSS qdac_driver_buf
 xpadp VDD qbuf_n VDD VDD sg13_lv_pmos w={pad_p} l=0.13u as={pad_p*0.34u} ad={pad_p*0.34u} ps={2*pad_p+0.68u} pd={2*pad_p+0.68u}
 xpadn VSS qbuf VSS VSS sg13_lv_nmos w={pad_n} l=0.13u as={pad_n*0.34u} ad={pad_n*0.34u} ps={2*pad_n+0.68u} pd={2*pad_n+0.68u}
