@@ -109,6 +109,20 @@ def power_uw(data, start, stop):
     return total * 1e6
 
 
+SOURCES = ("vdd", "vrefh", "vrefl")
+
+
+def source_powers_uw(data, start, stop, sources=SOURCES):
+    """{source: average power that it delivers, in uW}; negative for a source that sinks.
+
+    data holds time and power pairs in the order of `sources`, each power as ngspice writes
+    v(source) * i(source), which is negative while the source delivers.
+    """
+    if data.shape[1] != 2 * len(sources):
+        raise MeasureError(f"power data must hold a time and power pair for each of {', '.join(sources)}")
+    return {name: -1e6 * average_power(data[:, 2 * n], data[:, 2 * n + 1], start, stop) for n, name in enumerate(sources)}
+
+
 def tone_window(tone=Tone(), period=PERIOD, first_edge=PERIOD):
     """Start and stop of the recorded samples, sample 0 being retimed by the edge at first_edge."""
     start = first_edge + tone.record_start * period
@@ -120,7 +134,9 @@ def measure(folder, tone=Tone(), first_edge=PERIOD):
     start, stop = tone_window(tone, first_edge=first_edge)
     wave = read_columns(folder / "tone_bb.txt", 2)
     figures = tone_figures(resample(wave[:, 0], wave[:, 1], start, tone.record), tone.cycles, tone.record)
-    figures["power_uw"] = power_uw(read_columns(folder / "tone_power.txt", 6), start, stop)
+    power = read_columns(folder / "tone_power.txt", 6)
+    figures["power_uw"] = power_uw(power, start, stop)
+    figures |= {f"power_{name}_uw": value for name, value in source_powers_uw(power, start, stop).items()}
     return figures
 
 

@@ -149,3 +149,19 @@ def test_record_with_a_gap_fails():
     record[100] = np.nan
     with pytest.raises(spectrum.MeasureError):
         spectrum.tone_figures(record, CYCLES, SAMPLES)
+
+
+def test_source_powers_keep_each_sign_in_the_sources_order():
+    time = np.linspace(0, 1e-6, 101)
+    data = np.column_stack([time, np.full_like(time, -2e-5), time, np.full_like(time, -6e-5),
+                            time, np.full_like(time, 1.5e-5)])
+    powers = spectrum.source_powers_uw(data, 0, 1e-6)
+    assert powers == pytest.approx({"vdd": 20, "vrefh": 60, "vrefl": -15})
+    swapped = data[:, [2, 3, 0, 1, 4, 5]]
+    assert spectrum.source_powers_uw(swapped, 0, 1e-6) == pytest.approx({"vdd": 60, "vrefh": 20, "vrefl": -15})
+
+
+def test_source_powers_refuse_a_missing_source():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.source_powers_uw(np.column_stack([time, time, time, time]), 0, 1e-6)
