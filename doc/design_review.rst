@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any circuit existed. The reviewers worked failing cases by hand and in
 behavioural Python from the kit's model cards, and ran no circuit simulation. Each finding below
 changed the plan. A second reading of the plan later added cases 9 and 10, and a second review, once
-the first cut ran on transistors, added cases 11 to 19. The last column names what in this project
-exercises the finding; a row, bench or test that is listed as pending in ``signoff/pending`` does not
-cover it yet.
+the first cut ran on transistors, added cases 11 to 19. A third review of the built design (netlists,
+benches, extracted layouts, a clean-clone CI run and the repository as a new user meets it) added
+cases 20 to 31, and a fourth review of the changed plan for the whole drawn macro added 32 to 36.
+The last column names what in this project exercises the finding; a row, bench or test that is
+listed as pending in ``signoff/pending`` does not cover it yet, and a key of that list named there is
+the open item that will.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +158,129 @@ cover it yet.
      - The tone and tone_idle benches are commands: the search runs on the core alone in its own
        deck, then the tone transient with that trim at the pins.
      - CPU of the tone bench, recorded in the datasheet
+
+   * - 20
+     - The driver's bit-to-bit skew (bit 7's PMOS 209 ps after bit 0's, NMOS 336 ps across a sign
+       change) was invisible to array_dnl, whose bench drives every gate line from one ideal edge.
+     - high
+     - Equal-delay bit slices: a fixed buffer after every flop, the same stages and fan-out in every
+       bit, and the last stage sized per edge to its line as drawn. The charge DNL is also taken
+       through the drawn driver from its own flops.
+     - rows driver_skew (edges bench) and driver_dnl (driver bench) of ``signoff/qdac_driver.toml``
+       at every corner, drawn driver on the drawn array; the planted fault that sizes bit 7's slice
+       for bit 6
+   * - 21
+     - The C2MOS flops left Q floating for half of every sample, the block needed a 1 GOhm shunt on
+       every node for an operating point, and nothing held the gate lines before CLK ran, so a unit's
+       PMOS and NMOS could both conduct.
+     - high
+     - Static flops with an asynchronous reset from RSTN hold every unit off (gp high, gn low) and RST
+       and STB low from power-up until the first code.
+     - rows powerup_lines and powerup_vrefh of ``signoff/qdac_driver.toml`` (CLK stopped, RSTN low,
+       every corner); no shunt in any simulation of ``signoff/colqdac.toml``
+   * - 22
+     - The Metal2 BB spine (32 Ohm end to end) put the DNL at the 127 to 128 carry at +0.69 LSB with
+       BB taken from one end, which capacitance-only extraction cannot show.
+     - high
+     - The spine is TopMetal1, 8 um wide, with a via stack from every row, and the bank carries a
+       TopMetal1 strap along its west edge, so the two join along the bank's height.
+     - ``make array-rc`` (``doc/array_rc.rst``, the array extracted with wire resistance); ``make
+       bb-join`` (DRC and LVS of the abutted pair)
+   * - 23
+     - The generator carries tt's switching charge at every corner, so the HD3 notch moves (-60.2 dBc
+       at ff_hot against -67.5 at tt) and the model gives -48.9 to -51.1 dBc at ±4% R·C.
+     - medium
+     - Switching terms made corner-independent in the circuit; HD3 against R·C recorded at ss_cold
+       and ff_hot as well.
+     - open: ``mark_corners`` in ``signoff/pending``
+   * - 24
+     - The calibration mark moves by -0.87% at ss_cold and +0.70% at ff_hot, and the random offset
+       is 0.32% of R·C, so only 68 to 96% of model draws lie within ±1.5%.
+     - medium
+     - An offset null before the search and a mark that holds at every corner.
+     - open: ``offset_null`` and ``mark_corners`` in ``signoff/pending``; rows rc_error and
+       model_residual meanwhile
+   * - 25
+     - Relative to the tt target the bank covers +25.3% to -29.2% of R·C, so a +25% part has 0.3%
+       to spare.
+     - medium
+     - The bank's fixed part moves so that a step is spare at each end of ±25% at every corner.
+     - open: ``bank_centre`` in ``signoff/pending``
+   * - 26
+     - The datasheet allows 20 Ohm at each reference while every bench uses 10 Ohm; the model at 20 Ohm
+       gives HD3 -47.9 dBc at -4% R·C.
+     - medium
+     - The generator's source resistance is centred in the stated range and the tone is run at both
+       ends of it at each corner.
+     - open: ``source_resistance`` in ``signoff/pending``
+   * - 27
+     - The model turns each bit's edge delay into charge at the clock edge, which cancels the
+       segments' curvature image (model -66.1 dBc against -59.2 on transistors).
+     - medium
+     - Edges as time shifts, the turn-off charge over R_u·C_a, and the floor split into quantization
+       and switching parts.
+     - open: ``model_switching`` in ``signoff/pending``
+   * - 28
+     - ``make tone`` ran six transients and drew no plot; a 1.8 MHz tone read as HD3 -33.8 dBc, codes
+       clipped at 255 passed, and a misspelt ``--at`` parameter ran at the default trim.
+     - medium
+     - ``make tone`` is one run at tt with its waveform's path and plots; the generator, the spectrum
+       measurement and the tone command refuse such input.
+     - ``tests/test_codes.py``, ``tests/test_spectrum.py``, ``tests/test_parameters.py`` and
+       ``tests/test_plots.py``
+   * - 29
+     - CI took 44 to 48 minutes on 8 cores (about 260 CPU-minutes), about three hours on 2.
+     - high
+     - Where a transient's time goes is measured, and the levers that leave the figures alone are
+       taken, each shown by a run before and after.
+     - ``make profile`` and ``doc/cpu.rst``; CI wall time in ``signoff/pending`` (``ci_time``) while
+       over 30 minutes
+   * - 30
+     - The datasheet gives no interface figures and the IP is no macro: four blocks are schematics,
+       there is no LEF and no behavioural model.
+     - medium
+     - Every block drawn and assembled as one macro with its LEF, a behavioural model and an
+       interface section.
+     - open: ``colqdac_macro``, ``strongarm``, ``thr_tap``, ``cbb_reset`` and ``macro_views`` in
+       ``signoff/pending``
+   * - 31
+     - The offset bench's held-strobe case measures nothing, and the comparator's charge on BB during
+       the tone was never measured.
+     - low
+     - The case is dropped or made a transient; the comparator under the tone's swing is measured.
+     - open: ``offset_null`` in ``signoff/pending``
+   * - 32
+     - The comparator's systematic offset is its decision charge into BB's and TAP's unequal
+       capacitances, so a null with both inputs on TAP would leave it.
+     - high
+     - Identical transmission gates on both inputs, the decision charge cut, and the offset left
+       after the null measured in the trial's own configuration.
+     - open: ``offset_null`` in ``signoff/pending``
+   * - 33
+     - A trim of sign and 5 bits at 0.25 mV reaches 7.75 mV, short of the systematic offset plus
+       4 sigma, and a capacitive trim is 1.4 times weaker at -20 °C.
+     - high
+     - Sign and 6 bits, sized where the trim is weakest.
+     - open: ``offset_null`` in ``signoff/pending``
+   * - 34
+     - A recalibration that restarts the OR-ed search from an old result returns a wrong trim (11 to
+       10 gives 7).
+     - high
+     - The first trial's reset loads the search's start values outright.
+     - open: ``modes`` in ``signoff/pending``
+   * - 35
+     - The lock held limits only for colqdac, the array and the bank, so the other blocks and the
+       macro had nothing to include.
+     - high
+     - Locked limits for qdac_driver, strongarm, thr_tap, cbb_reset and colqdac_macro, copied
+       unchanged into ``signoff/``.
+     - ``signoff lock``; ``signoff/qdac_driver.toml`` includes its own, the others wait as
+       ``strongarm``, ``thr_tap``, ``cbb_reset`` and ``colqdac_macro`` in ``signoff/pending``
+   * - 36
+     - With the tone at 300 s and caltone at 450 s, the drawn blocks and the macro's row bring CI to
+       about 35 minutes on 8 cores.
+     - medium
+     - Tone at most 250 s and caltone at most 350 s at tt, and every fault aimed at the shortest bench
+       that catches it (the tap fault at the tap's own row).
+     - row tap_level and its fault; the CPU of each bench in ``doc/cpu.rst``; ``ci_time`` in
+       ``signoff/pending`` while over budget
