@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGURATIONS = ("colqdac", "qdac_array", "cbb_bank")
+CONFIGURATIONS = ("colqdac", "qdac_array", "cbb_bank", "qdac_driver")
 
 # where each bench's figures come from
 SOURCES = {
@@ -17,8 +17,11 @@ SOURCES = {
     "logic": "logic simulation (Icarus) of the RTL",
     "flow": "standard-cell layout of the OpenROAD flow",
 }
-TRANSISTORS = {"colqdac": "transistors: extracted array and bank, other blocks schematic",
-               "qdac_array": "transistors: extracted layout", "cbb_bank": "transistors: extracted layout"}
+TRANSISTORS = {"colqdac": "transistors: extracted array, bank and driver, other blocks schematic",
+               "qdac_array": "transistors: extracted layout", "cbb_bank": "transistors: extracted layout",
+               "qdac_driver": "transistors: extracted driver and array"}
+# Benches with no analog corner: signoff reports them at tt, which says nothing of where they ran.
+WHERE = {"flow": "slow and fast Liberty corners", "logic": "no corner"}
 EXCEPTIONS = {"model.hd3_delta_db": "model against a transistor tone, extracted array and bank"}
 
 
@@ -35,7 +38,7 @@ def sources(root, name):
             pending.append(Path(root) / table["include"])
         for spec in table.get("spec", []):
             bench = spec["figure"].split(".")[0]
-            found[spec["about"]] = EXCEPTIONS.get(spec["figure"], SOURCES.get(bench, TRANSISTORS[name]))
+            found[spec["about"]] = (EXCEPTIONS.get(spec["figure"], SOURCES.get(bench, TRANSISTORS[name])), WHERE.get(bench))
     return found
 
 
@@ -69,8 +72,9 @@ def render(tables, commit, origins=None):
                   "   * - Row", "     - Limit", "     - Worst", "     - Unit", "     - Where", "     - Status",
                   "     - Source"]
         for about, limit, worst, unit, where, status in found:
-            lines += [f"   * - {escape(about)}", f"     - {limit}", f"     - {worst}", f"     - {unit}", f"     - {where}",
-                      f"     - {status}", f"     - {origin.get(about, 'not stated')}"]
+            source, place = origin.get(about, ("not stated", None))
+            lines += [f"   * - {escape(about)}", f"     - {limit}", f"     - {worst}", f"     - {unit}",
+                      f"     - {place or where}", f"     - {status}", f"     - {source}"]
         lines.append("")
     return "\n".join(lines)
 
