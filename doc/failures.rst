@@ -75,7 +75,8 @@ they have no path but gmin. At ss_cold, with the co-simulated sequencer, gmin an
 failed. A shunt on every node (``rshunt``) gives those nodes a DC path. At 1 TOhm two of the five
 mismatch samples of the tone still failed their operating point; at 1 GOhm every operating point of
 the benches converges without stepping, and the shunt leaves the figures alone (1 nS against the
-1.3 mS at BB, a 2 us time constant on a 2 fF flop node that holds for 8 ns).
+1.3 mS at BB, a 2 us time constant on a 2 fF flop node that holds for 8 ns). The static driver has
+no floating node, and the shunt is gone from every simulation.
 
 Strobe lost to a hold race between the sequencer and the driver
 -----------------------------------------------------------------
@@ -83,9 +84,10 @@ Strobe lost to a hold race between the sequencer and the driver
 In the cal bench the sequencer's outputs first changed 10 ps after the clock edge. The driver's flops
 close their master stage two inverter delays after the edge, up to about 150 ps at ss_cold, so a
 one-sample strobe was captured as its following 0 and never reached the comparator. The search then
-cleared every bit and returned trim 0, an R*C error of -7.5% at ss_cold. The sequencer's outputs now
-change 300 ps after the edge, a standard-cell flop's clock to output, and the same run returns trim 3
-with -0.28%. The logic's own flow must keep that clock to output above the driver's hold time.
+cleared every bit and returned trim 0, an R*C error of -7.5% at ss_cold. A modelled 300 ps
+clock-to-output mended the run, and the same run returned trim 3 with -0.28%, but nothing checked that
+the logic would keep it. The sequencer now changes its outputs on the falling edge, half a sample away
+from the driver's rising edge on either side, so no delay of its own is needed.
 
 HD3 lowest 2% away from the calibration target
 ----------------------------------------------
