@@ -52,12 +52,12 @@ The first ``cal`` bench named the sequencer's digital nodes clk, cmp and t0 to t
 SPICE, which ignores case) as the analog pins CLK, CMP and T0 to T4. The bridges then drove their own
 inputs, and the sequencer never started. Every digital node now has a name of its own.
 
-TAP at the planned ratio sat on the target point
-------------------------------------------------
+TAP at the first ratio sat on the target point
+----------------------------------------------
 
-With the planned ratio 0.5386, a cal trial at tt put TAP within 0.1 mV of BB at the strobe for the
-target time constant, so the search returned a trim between one step low and on target, where the
-plan asks for half a step either way. The trial gave 4.5 mV of BB per trim step, and the ratio was
+With the first cut's ratio 0.5386, a cal trial at tt put TAP within 0.1 mV of BB at the strobe for the
+target time constant, so the search returned a trim between one step low and on target, where it must
+land within half a step either way. The trial gave 4.5 mV of BB per trim step, and the ratio was
 moved to 0.5354, which puts TAP half a step below the target point.
 
 Comparator output latch left half way at the operating point
@@ -119,7 +119,7 @@ Comparator offset of 5.8 mV sigma
 ---------------------------------
 
 The first cut's StrongARM (4/3.5 um pair, 1/0.13 um latch) showed 5.78 mV of offset sigma over 30
-seeds on the new ``offset`` bench, where the plan budgets 1 mV. Its latch NMOS reached the input at
+seeds on the new ``offset`` bench, against a budget of 1 mV. Its latch NMOS reached the input at
 0.35 mV per mV of their own threshold mismatch. The pair was made 120/0.83 um (about 100 um² each),
 which keeps it near weak inversion with enough gain over a 24/0.35 um latch, and sigma is now 0.70 mV.
 

@@ -157,7 +157,7 @@ see:
      - 1.6 ns
      - the latch at ss_cold
 
-``tests/test_logic.py`` builds its own model for its known answers, with the plan's 9 uS units, a
+``tests/test_logic.py`` builds its own model for its known answers, with the design's 9 uS units, a
 linear bank of the drawn span (``linear_bank()``), an ideal reset and a tap half a step below the
 target.
 

@@ -16,7 +16,7 @@ FAULTS = ROOT / "tests" / "faults"
 
 @pytest.fixture(scope="module")
 def model():
-    """The plan's core: 9 uS units, 200 uS load, 50 pF on target, a linear bank and TAP half a step low."""
+    """The design's core: 9 uS units, 200 uS load, 50 pF on target, a linear bank and TAP half a step low."""
     bank, _ = logicbench.linear_bank(50e-12)
     fields = dict(period=15.625e-9, vrefh=0.95, vrefl=0.25, vcm=0.6, g_unit=9e-6, g_load=200e-6,
                   c_target=50e-12, c_bb=bank, v_reset=0.25)
