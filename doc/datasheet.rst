@@ -10,11 +10,13 @@ charge of the units that switch and the references' source resistance taken from
 At start-up the sequencer trims C_BB until the time constant at code 64 with the load is 64.44 ns,
 which is R_u·C_BB = 5.556 us.
 
-The conductance array and the C_BB bank are drawn (``layout/core.py``) and every figure of the whole
-block below comes from ngspice 45 with the kit's models on their extracted netlists (capacitance
-only), with the driver, reset switch, threshold tap and comparator as schematics and estimated links
-between the blocks. signoff prints such rows as "on the schematic", because part of the circuit
-still is. Records too long for a transient, such as the calibration over a thousand mismatch draws,
+The conductance array, the C_BB bank and the driver are drawn (``layout/core.py``), and every
+figure of the whole block below comes from ngspice 45 with the kit's models on their extracted
+netlists (capacitance only), with the reset switch, threshold tap and comparator as schematics and
+estimated links between those and the drawn blocks. signoff prints such rows as "met on the
+schematic" because part of the circuit still is a schematic; the array, bank and driver in them are
+extracted all the same, and the rows of the drawn blocks' own configurations run on their extracted
+layouts alone. Records too long for a transient, such as the calibration over a thousand mismatch draws,
 come from the model of errors and noise (``doc/model.rst``), whose parameters come from block
 simulations of the same netlists at each corner. Every figure below says which of the three it
 comes from.
@@ -41,6 +43,10 @@ Pins
      - in
      - 64 MHz sample clock; the driver retimes D, SGN, RSTI and STBI on the rising edge, and
        qdac_seq works on the falling edge
+   * - RSTN
+     - in
+     - asynchronous reset of the driver, low active: every unit off (gp high, gn low), RSTI's and
+       STBI's retimed copies low; in the product it is the sequencer's rst_n
    * - D0 to D7, SGN
      - in
      - code and sign of the next sample, set up before the rising edge
@@ -69,9 +75,11 @@ Blocks
      - 255 units and a dummy unit in 16 rows of one bit, mirrored about the centre, inside a ring of
        dummy rppd bodies; a unit is a 1.4/0.13 um PMOS to VREFH, a 0.95/0.13 um NMOS to VREFL and one
        folded rppd (w 0.5 um, 15 strips of 13.655 um, b = 14) to BB, 111 kOhm at tt
-   * - ``qdac_driver``
-     - eleven C2MOS flops on one clock, NOR3/NAND3 break-before-make for each bit, last inverters
-       scaled to the extracted gate lines (one unit of scale for each 17 fF)
+   * - ``qdac_driver`` (drawn)
+     - eleven static master-slave flops with an asynchronous reset on one clock spine; a bit slice of
+       a fixed buffer, NOR3/NAND3 break-before-make and one last inverter per gate line, each stage
+       sized per edge against the extracted line so every bit switches alike; dummy gates on the
+       lines of bits 0 to 3, which share the array's row 8 and couple 22 to 39 fF to each other
    * - ``cbb_bank`` (drawn)
      - 8 x 8 tiles of 1 pF cap_cmim, 33 fixed and steps of 1, 2, 4, 8 and 16 in point symmetry;
        NMOS bottom-plate switches and PMOS keepers that tie an off step's bottom plate to BB, in a
@@ -164,6 +172,10 @@ Layout
      - 8 x 8 tiles at 27.6 um pitch and the switch strip
      - 0.054 mm² (limit 0.06)
      - DRC clean, LVS match
+   * - ``qdac_driver``
+     - eleven slices at a 16 um pitch west of the array's straps, 66.8 x 171.7 um with its output runs
+     - 0.015 mm²
+     - DRC clean, LVS match
 
 In the array, each row carries only its own bit's gp and gn lines, joined on Metal3 straps on the west
 side. Each row's Metal2 BB line runs east to a via stack onto the BB spine, a TopMetal1 strap 8 um
@@ -175,7 +187,16 @@ checks on its own shapes. The ring's bodies carry no resistor recognition layer,
 devices, and each is tied to VSS through one contact head, so none is a floating net. In the bank, the
 outer ring of tiles is fixed, so every trim tile has the same neighbours.
 
+The driver sits west of the array's straps, one slice for each bit, the sign, RSTI and STBI, at a
+16 um pitch, with every bit's slice inside the vertical extent of its own gp and gn straps. Its
+script, ``layout/qdac_driver.py``, reads every device size from ``spice/qdac_driver.spice``, so the
+schematic is the one source of sizes and LVS follows any change to it. Each gate line leaves its
+slice on Metal2 and runs east on Metal4 to a via onto its own strap. The flops sit at the west end of
+their slices and take the clock from one Metal4 spine between the supply straps.
+
 .. image:: qdac_array.png
+
+.. image:: qdac_driver.png
 
 .. image:: cbb_bank.png
 
