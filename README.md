@@ -16,8 +16,8 @@ CMOS Digital RF Transmitters" (Paro Filho, Craninckx, Wambacq, Ingels), chapters
  D[7:0], SGN ─► qdac_seq ─code, sign─► qdac_driver ─gp[7:0], gn[7:0]─► qdac_array ──┐
                (SystemVerilog)         one retiming edge               8 bits, rppd  │
  CLK ──────────────┬─────────────────► for code, sign,                 + P/N switch  ├─ BB ─► 5 kΩ rppd to 0.6 V
- RST_N ────────────┤  ─bb_rst────────► bb_rst and strobe ─rst───────► cbb_reset ────┤        ‖ 200 fF
-                   │  ─cmp_en────────►                   ─strobe──┐                  │
+ RST_N ────────────┼─────────────────► bb_rst and strobe ─rst───────► cbb_reset ────┤        ‖ 200 fF
+                   │  ─bb_rst, cmp_en►  (reset by RST_N)  ─strobe──┐                  │
                    ├─trim[4:0]───────────────────────────────────────► cbb_bank ─────┤
                    │                      thr_tap (VREFH..VREFL) ─TAP─► strongarm ◄──┘ BB
                    │◄──cmp──────────────────────────────────────────── strongarm
