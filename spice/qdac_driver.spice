@@ -76,33 +76,31 @@ xn3 Y C n2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+
 .ends qdac_driver_nand3
 
 * One bit. gp falls only while gn is low and gn rises only while gp is high, so a
-* unit's PMOS and NMOS never conduct together. The last inverters are sized per edge
-* (wpn pulls gp low, wpp pulls it high, wnp pulls gn high, wnn pulls it low), and NOR3
-* and NAND3 follow the inverter that they drive, so every stage has the same fan-out
-* in every bit. A dummy gate on each buffer output makes up the difference to the
-* widest slice (sum_p, sum_n, bit 7's), so the buffer sees the same load in every bit.
-.subckt qdac_driver_bit Q SN GP GN VDD VSS wpn=1u wpp=2u wnp=2u wnn=1u ngp=1 ngn=1 sum_p=17.30u sum_n=16.83u
-* NOR3 and NAND3 as fractions of the inverter that they drive, every device at least
-* 0.3 um. NAND3's NMOS is wide so that gn follows gp soon after VDD/2, whatever the
-* shape of the gp line: with 0.12 that edge spread 57 ps over the bits at ss_cold.
-.param nor_p={floor((wpn+wpp)*0.3/10n+0.5)*10n} nor_n={floor((wpn+wpp)*0.25/10n+0.5)*10n}
-.param nand_n={floor((wnp+wnn)*0.5/10n+0.5)*10n} nand_p={floor((wnp+wnn)*0.35/10n+0.5)*10n}
-.param pad_p={floor((sum_p-wpn-wpp)*0.55/10n+0.5)*10n+0.15u} pad_n={floor((sum_n-wnp-wnn)*0.85/10n+0.5)*10n+0.15u}
+* unit's PMOS and NMOS never conduct together. Every device is sized per edge: norp
+* and wpn set the edge that turns the PMOS on, norn and wpp the one that turns it
+* off, nandn and wnp the NMOS on, nandp and wnn the NMOS off. A dummy gate on each
+* buffer output makes up the difference to the widest slice's NOR3 or NAND3 input, so
+* the buffer sees the same load in every bit. A dummy wider than 2 um keeps 2 um and
+* takes the rest as length, so it stays one device.
+.subckt qdac_driver_bit Q SN GP GN VDD VSS wpn=1u wpp=2u wnp=2u wnn=1u
++ norp=0.9u norn=0.75u nandp=1.05u nandn=1.5u padp=0.15u padn=0.15u
+.param padp_w={min(padp,2u)} padp_l={floor(0.13u*padp/min(padp,2u)/10n+0.5)*10n}
+.param padn_w={min(padn,2u)} padn_l={floor(0.13u*padn/min(padn,2u)/10n+0.5)*10n}
 xbuf Q qbuf_n qbuf VDD VSS qdac_driver_buf
-xpadp VDD qbuf_n VDD VDD sg13_lv_pmos w={pad_p} l=0.13u as={pad_p*0.34u} ad={pad_p*0.34u} ps={2*pad_p+0.68u} pd={2*pad_p+0.68u}
-xpadn VSS qbuf VSS VSS sg13_lv_nmos w={pad_n} l=0.13u as={pad_n*0.34u} ad={pad_n*0.34u} ps={2*pad_n+0.68u} pd={2*pad_n+0.68u}
-xnor qbuf_n SN GN gpx VDD VSS qdac_driver_nor3 wn={nor_n} wp={nor_p}
-xgp gpx GP VDD VSS qdac_driver_inv wn={wpn} wp={wpp} ng={ngp}
-xnand qbuf SN GP gnx VDD VSS qdac_driver_nand3 wn={nand_n} wp={nand_p}
-xgn gnx GN VDD VSS qdac_driver_inv wn={wnn} wp={wnp} ng={ngn}
+xpadp VDD qbuf_n VDD VDD sg13_lv_pmos w={padp_w} l={padp_l} as={padp_w*0.34u} ad={padp_w*0.34u} ps={2*padp_w+0.68u} pd={2*padp_w+0.68u}
+xpadn VSS qbuf VSS VSS sg13_lv_nmos w={padn_w} l={padn_l} as={padn_w*0.34u} ad={padn_w*0.34u} ps={2*padn_w+0.68u} pd={2*padn_w+0.68u}
+xnor qbuf_n SN GN gpx VDD VSS qdac_driver_nor3 wn={norn} wp={norp}
+xgp gpx GP VDD VSS qdac_driver_inv wn={wpn} wp={wpp}
+xnand qbuf SN GP gnx VDD VSS qdac_driver_nand3 wn={nandn} wp={nandp}
+xgn gnx GN VDD VSS qdac_driver_inv wn={wnn} wp={wnp}
 .ends qdac_driver_bit
 
 .subckt qdac_driver VDD VSS CLK RSTN D0 D1 D2 D3 D4 D5 D6 D7 SGN RSTI STBI
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 RST STB
 
 * clock spine to the eleven flops, about 30 fF of gates: 57 ps edges (20 to 80%) at tt
-xck1 CLK ckn VDD VSS qdac_driver_inv wn=0.6u wp=1.2u
-xck2 ckn ck VDD VSS qdac_driver_inv wn=2u wp=4u
+xck1 CLK ckn VDD VSS qdac_driver_inv wn=1.2u wp=2.4u
+xck2 ckn ck VDD VSS qdac_driver_inv wn=4u wp=8u
 
 * slave reset for the eleven NOR2s
 xrst RSTN clear VDD VSS qdac_driver_inv wn=0.6u wp=1.2u
@@ -123,34 +121,42 @@ xft STBI ck RSTN clear qt VDD VSS qdac_driver_flop
 * Sign spine, sn = !sign, to sixteen NOR3 and NAND3 inputs (about 90 fF): 66 ps edges
 * at tt. Every slice takes the same net, so it arrives alike at each.
 xsbuf qs qsn sign VDD VSS qdac_driver_buf
-xsn sign sn VDD VSS qdac_driver_inv wn=3u wp=6u ng=3
+xsn sign sn VDD VSS qdac_driver_inv wn=6u wp=12u
 
 * Bit slices, started at 0.3/0.6 um for each 17 fF of line (RC 140 ps) and tuned on
 * the edges bench (code 255, extracted array) at tt and ss_cold until each of the four
 * edges spread by at most 15 ps over the bits. Bits 0 to 3 come out smaller than their
 * lines suggest, because those lines switch together there and see little of their
 * coupling, as in the codes 2^b - 1.
-xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=1.21u wpp=1.75u wnp=2.7u wnn=0.69u
-xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=0.87u wpp=1.17u wnp=2.39u wnn=0.55u
-xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=0.97u wpp=1.25u wnp=2.74u wnn=0.54u
-xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=1.13u wpp=1.67u wnp=2.09u wnn=1.01u
-xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=0.79u wpp=1.63u wnp=1.58u wnn=0.81u
-xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=1.54u wpp=3.08u wnp=2.87u wnn=1.68u ngp=3 ngn=3
-xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.04u wpp=5.88u wnp=5.38u wnn=3.27u ngp=5 ngn=5
-xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.09u wpp=11.21u wnp=10.49u wnn=6.34u ngp=9 ngn=9
+xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=2.21u wpp=2.25u wnp=2.99u wnn=1.42u
++ norp=2.2u norn=1.72u nandp=1.81u nandn=2.51u padp=6.02u padn=9.8u
+xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=1.73u wpp=1.75u wnp=2.44u wnn=1.24u
++ norp=2u norn=1.58u nandp=1.73u nandn=2.51u padp=6.36u padn=9.88u
+xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=1.91u wpp=1.83u wnp=2.88u wnn=1.25u
++ norp=2.03u norn=1.6u nandp=1.81u nandn=2.57u padp=6.31u padn=9.74u
+xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=2.24u wpp=2.32u wnp=2.63u wnn=1.98u
++ norp=2.18u norn=1.71u nandp=1.76u nandn=2.56u padp=6.05u padn=9.8u
+xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=1.21u wpp=1.81u wnp=1.78u wnn=1.3u
++ norp=1.73u norn=1.41u nandp=1.22u nandn=1.59u padp=6.8u padn=11.31u
+xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=2.18u wpp=3.38u wnp=3.08u wnn=2.35u
++ norp=2.39u norn=1.88u nandp=1.97u nandn=2.75u padp=5.67u padn=9.4u
+xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.31u wpp=5.96u wnp=5.24u wnn=3.67u
++ norp=3.19u norn=2.69u nandp=3.05u nandn=4.36u padp=4.06u padn=6.71u
+xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.3u wpp=11.45u wnp=10.06u wnn=6.36u
++ norp=5.37u norn=4.42u nandp=5.9u nandn=8.07u padp=0.15u padn=0.15u
 
 * Bits 0 to 3 share row 8, where each line couples 22 to 39 fF to its neighbours. A
 * dummy gate of 38 fF in the line's off state (8 fF on) makes the coupling a smaller
 * part of each line and holds a static line against its neighbour's edge. With 15 fF
 * dummies the DNL at code 8 was 0.76 LSB at ss_cold, with these 0.26 LSB.
-xdgp0 VSS gp0 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgp1 VSS gp1 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgp2 VSS gp2 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgp3 VSS gp3 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgn0 VDD gn0 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgn1 VDD gn1 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgn2 VDD gn2 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdgn3 VDD gn3 VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdgp0 VSS gp0 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgp1 VSS gp1 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgp2 VSS gp2 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgp3 VSS gp3 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgn0 VDD gn0 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgn1 VDD gn1 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgn2 VDD gn2 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdgn3 VDD gn3 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Reset switch and strobe, each after a copy of the buffer's first stage, whose
 * inversion the output stage restores. RST drives the 88 um gate and its wiring, about

@@ -38,9 +38,12 @@ def test_device_count_stays_lean():
 
 
 def test_buffer_dummies_make_up_to_the_widest_slice():
-    text = NETLIST.read_text()
-    defaults = dict(re.findall(r"\b(sum_[pn])=(\S+)u", re.search(r"(?m)^\.subckt qdac_driver_bit .*$", text)[0]))
-    slices = re.findall(r"(?m)^xb\d .* qdac_driver_bit wpn=(\S+)u wpp=(\S+)u wnp=(\S+)u wnn=(\S+)u", text)
+    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+    slices = [dict((key, float(value)) for key, value in re.findall(r"\b(\w+)=(\S+)u", line))
+              for line in re.findall(r"(?m)^xb\d .* qdac_driver_bit .*$", text)]
     assert len(slices) == 8
-    assert float(defaults["sum_p"]) == max(float(wpn) + float(wpp) for wpn, wpp, _, _ in slices)
-    assert float(defaults["sum_n"]) == max(float(wnp) + float(wnn) for _, _, wnp, wnn in slices)
+    loads_p = [size["norp"] + size["norn"] + size["padp"] for size in slices]
+    loads_n = [size["nandp"] + size["nandn"] + size["padn"] for size in slices]
+    assert max(loads_p) - min(loads_p) < 0.015
+    assert max(loads_n) - min(loads_n) < 0.015
+    assert min(size["padp"] for size in slices) == min(size["padn"] for size in slices) == 0.15
