@@ -13,8 +13,8 @@ colqdac array: DNL of the charge per sample into BB held at VCM, to VREFH and to
 * mean of the inverter's NMOS against 0.3 um and its PMOS against 0.6 um, for gp
 * (scalep) and gn (scalen); tests/test_array_bench.py holds them to qdac_driver.
 .param rinv=8.2k
-.param scalep0=5.56 scalep1=4.34 scalep2=4.71 scalep3=5.67 scalep4=3.53 scalep5=6.45 scalep6=10.48 scalep7=20.04
-.param scalen0=4.86 scalen1=4.1 scalen2=4.48 scalen3=5.49 scalen4=3.65 scalen5=6.48 scalen6=10.48 scalen7=18.98
+.param scalep0=5.33 scalep1=4.2 scalep2=4.54 scalep3=5.43 scalep4=3.64 scalep5=6.41 scalep6=11.41 scalep7=20.39
+.param scalen0=4.83 scalen1=3.97 scalen2=4.36 scalen3=5.54 scalen4=3.65 scalen5=6.35 scalen6=11.03 scalen7=19.25
 
 * supply and references through their source impedance
 Vvdd vdd_src 0 {vdd}

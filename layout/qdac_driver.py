@@ -38,7 +38,9 @@ OUTPUTS = {f"gp{bit}": "p" for bit in BITS} | {f"gn{bit}": "n" for bit in BITS} 
 
 # device slots, in um
 MIN_FINGER, MIN_LENGTH = 0.15e-6, 0.13e-6
-MAX_FINGER = 2.0e-6
+# Widest finger, tried in this order for each slice until the slice fits its pitch. Every
+# finger is one device in the extracted netlist, so wide fingers keep the simulations cheap.
+FINGER_LIMITS = (3.0e-6, 2.5e-6, 2.0e-6)
 GRID = 0.005
 WIDTH_TOLERANCE = 0.005 # half of LVS's
 GATE_GAP = 0.5          # gate contact column to the device's first diffusion strip
@@ -124,8 +126,9 @@ class Slice:
     Metal1 stubs, and a net with terminals in both rows joins its two tracks with a Metal3 riser.
     """
 
-    def __init__(self, name, layout, devices):
+    def __init__(self, name, layout, devices, max_finger=FINGER_LIMITS[0]):
         self.name = name
+        self.max_finger = max_finger
         self.layout = layout
         self.devices = devices
         self.placed = []
@@ -177,7 +180,7 @@ class Slice:
 
         # A finger wider than the rows allow is split into whole fingers of the same device, so
         # the slices keep their height whatever the sizes; W and L stay the schematic's.
-        fingers = device.ng * math.ceil(finger / MAX_FINGER - 1e-9)
+        fingers = device.ng * math.ceil(finger / self.max_finger - 1e-9)
         if fingers != device.ng:
             self.split.append(f"{device.name} {device.ng} to {fingers}")
 
@@ -529,6 +532,21 @@ def floorplan():
 
 
 def draw(schematic=SCHEMATIC):
+    limits = {}
+    while True:
+        layout, tall = draw_with(schematic, limits)
+        if not tall:
+            return layout
+        for name, height in tall.items():
+            index = FINGER_LIMITS.index(limits.get(name, FINGER_LIMITS[0])) + 1
+            if index == len(FINGER_LIMITS):
+                raise LayoutError(f"slice {name} is {height:.2f} um tall with fingers of at most "
+                                  f"{FINGER_LIMITS[-1] * 1e6:g} um, more than its pitch allows")
+            limits[name] = FINGER_LIMITS[index]
+
+
+def draw_with(schematic, limits):
+    """The layout with each slice's widest finger from limits, or None and the slices that are too tall."""
     netlist = Schematic.read(schematic)
     top = netlist.subcircuits.get(TOP)
     if top is None:
@@ -561,7 +579,7 @@ def draw(schematic=SCHEMATIC):
                 group[index] = replace(device, **{terminal: getattr(device, terminal) + DRIVER_TAP
                                                   for terminal in ("drain", "gate", "source")
                                                   if getattr(device, terminal) in shared})
-    slices = {name: Slice(name, layout, group) for name, group in members.items()}
+    slices = {name: Slice(name, layout, group, limits.get(name, FINGER_LIMITS[0])) for name, group in members.items()}
     for piece in slices.values():
         piece.place(0.0, cell_cache)
 
@@ -590,6 +608,11 @@ def draw(schematic=SCHEMATIC):
     for piece in slices.values():
         piece.route(spines, {net: (x_exit, row) for net, row in OUTPUTS.items()}, west_ports - set(spines))
         piece.plan()
+    tall = {name: piece.height for name, piece in slices.items()
+            if piece.height > qdac_array.DRIVER_SLICE_PITCH - SLICE_GAP}
+    if tall:
+        return None, tall
+    for piece in slices.values():
         piece.draw(width)
 
     # the core in the array's frame: east edge one gap west of the westmost strap
@@ -598,9 +621,6 @@ def draw(schematic=SCHEMATIC):
 
     # slices from south to north
     origin = floorplan()
-    for name, piece in slices.items():
-        if piece.height > qdac_array.DRIVER_SLICE_PITCH - SLICE_GAP:
-            raise LayoutError(f"slice {name} is {piece.height:.2f} um tall, more than its pitch allows")
     cell = layout.create_cell(TOP)
     for name, y in origin.items():
         cell.insert(db.CellInstArray(slices[name].cell.cell_index(), db.Trans(kit.um(x_origin), kit.um(y))))
@@ -684,11 +704,11 @@ def draw(schematic=SCHEMATIC):
             shape("Via3", centred(centre, y_run, VIA))
             pin("Metal3", box(left, y_run - 0.3, right, y_run + 0.3), net.name)
 
-    split = [entry for piece in slices.values() for entry in piece.split]
+    split = [f"{entry} ({piece.max_finger * 1e6:g} um)" for piece in slices.values() for entry in piece.split]
     if split:
-        print(f"qdac_driver: fingers over {MAX_FINGER * 1e6:g} um split, ng from the schematic's to the drawn: "
+        print("qdac_driver: fingers over each slice's widest split, ng from the schematic's to the drawn: "
               + ", ".join(split), file=sys.stderr)
-    return layout
+    return layout, {}
 
 
 if __name__ == "__main__":

@@ -128,22 +128,22 @@ xsn sign sn VDD VSS qdac_driver_inv wn=6u wp=12u
 * edges spread by at most 15 ps over the bits. Bits 0 to 3 come out smaller than their
 * lines suggest, because those lines switch together there and see little of their
 * coupling, as in the codes 2^b - 1.
-xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=2.21u wpp=2.25u wnp=2.99u wnn=1.42u
-+ norp=2.2u norn=1.72u nandp=1.81u nandn=2.51u padp=6.02u padn=9.8u
-xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=1.73u wpp=1.75u wnp=2.44u wnn=1.24u
-+ norp=2u norn=1.58u nandp=1.73u nandn=2.51u padp=6.36u padn=9.88u
-xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=1.91u wpp=1.83u wnp=2.88u wnn=1.25u
-+ norp=2.03u norn=1.6u nandp=1.81u nandn=2.57u padp=6.31u padn=9.74u
-xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=2.24u wpp=2.32u wnp=2.63u wnn=1.98u
-+ norp=2.18u norn=1.71u nandp=1.76u nandn=2.56u padp=6.05u padn=9.8u
-xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=1.21u wpp=1.81u wnp=1.78u wnn=1.3u
-+ norp=1.73u norn=1.41u nandp=1.22u nandn=1.59u padp=6.8u padn=11.31u
-xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=2.18u wpp=3.38u wnp=3.08u wnn=2.35u
-+ norp=2.39u norn=1.88u nandp=1.97u nandn=2.75u padp=5.67u padn=9.4u
-xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.31u wpp=5.96u wnp=5.24u wnn=3.67u
-+ norp=3.19u norn=2.69u nandp=3.05u nandn=4.36u padp=4.06u padn=6.71u
-xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.3u wpp=11.45u wnp=10.06u wnn=6.36u
-+ norp=5.37u norn=4.42u nandp=5.9u nandn=8.07u padp=0.15u padn=0.15u
+xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=2.1u wpp=2.2u wnp=2.95u wnn=1.42u
++ norp=2.09u norn=1.68u nandp=1.81u nandn=2.47u padp=6.33u padn=9.89u
+xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=1.67u wpp=1.7u wnp=2.4u wnn=1.18u
++ norp=1.93u norn=1.54u nandp=1.64u nandn=2.46u padp=6.63u padn=10.07u
+xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=1.83u wpp=1.79u wnp=2.75u wnn=1.24u
++ norp=1.94u norn=1.56u nandp=1.79u nandn=2.45u padp=6.6u padn=9.93u
+xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=2.13u wpp=2.26u wnp=2.71u wnn=1.97u
++ norp=2.07u norn=1.67u nandp=1.75u nandn=2.64u padp=6.36u padn=9.78u
+xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=1.26u wpp=1.85u wnp=1.94u wnn=1.22u
++ norp=1.8u norn=1.45u nandp=1.14u nandn=1.73u padp=6.85u padn=11.3u
+xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=2.15u wpp=3.39u wnp=2.98u wnn=2.32u
++ norp=2.35u norn=1.88u nandp=1.95u nandn=2.66u padp=5.87u padn=9.56u
+xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.72u wpp=6.25u wnp=5.3u wnn=3.97u
++ norp=3.59u norn=2.82u nandp=3.3u nandn=4.41u padp=3.69u padn=6.46u
+xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.41u wpp=11.65u wnp=9.76u wnn=6.67u
++ norp=5.46u norn=4.49u nandp=6.18u nandn=7.84u padp=0.15u padn=0.15u
 
 * Bits 0 to 3 share row 8, where each line couples 22 to 39 fF to its neighbours. A
 * dummy gate of 38 fF in the line's off state (8 fF on) makes the coupling a smaller
