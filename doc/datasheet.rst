@@ -70,8 +70,9 @@ Blocks
        dummy rppd bodies; a unit is a 1.4/0.13 um PMOS to VREFH, a 0.95/0.13 um NMOS to VREFL and one
        folded rppd (w 0.5 um, 15 strips of 13.655 um, b = 14) to BB, 111 kOhm at tt
    * - ``qdac_driver``
-     - eleven C2MOS flops on one clock, NOR3/NAND3 break-before-make for each bit, last inverters
-       scaled to the extracted gate lines (one unit of scale for each 17 fF)
+     - eleven static flops cleared by RSTN, and for each bit a buffer, NOR3/NAND3 break-before-make
+       and two last inverters, every device tuned on the drawn driver and array so that each gate
+       edge spreads by at most 17 ps over the bits
    * - ``cbb_bank`` (drawn)
      - 8 x 8 tiles of 1 pF cap_cmim, 33 fixed and steps of 1, 2, 4, 8 and 16 in point symmetry;
        NMOS bottom-plate switches and PMOS keepers that tie an off step's bottom plate to BB, in a
@@ -232,10 +233,10 @@ Figures of the blocks on their own, each from the named run at tt unless a corne
      - 0.30 LSB (bit 7 to VREFL), LSB 46.5 fC to VREFH and 47.9 fC to VREFL
      - ``make check``, row array_dnl (extracted)
    * - gate edges after the clock, bits 0 to 7, PMOS on from off
-     - 765, 770, 766, 767, 765, 766, 767, 768 ps
-     - ``signoff sim signoff/qdac_driver.toml edges --corner tt`` (extracted array, schematic driver)
+     - 1170, 1172, 1170, 1171, 1173, 1172, 1175, 1172 ps
+     - ``signoff sim signoff/qdac_driver.toml edges --corner tt`` (extracted driver and array)
    * - gate edges, NMOS on across a sign change
-     - 835, 837, 835, 844, 829, 829, 830, 831 ps
+     - 1449, 1449, 1448, 1452, 1449, 1450, 1448, 1449 ps
      - same
    * - bank C at trim 0 and 31, span (tt, ss_cold, ff_hot)
      - 33.80 and 64.34 pF, 1.903; 37.08 and 70.70 pF, 1.907; 30.52 and 57.97 pF, 1.899
@@ -384,8 +385,6 @@ Open items
 ----------
 
 ``signoff/pending`` lists every row that is not met and every part that is not built yet. Every
-row and part of the specification is built and met. Three items of the project's own stay open: the
+row and part of the specification is built and met. Two items of the project's own stay open: the
 planted keeper fault is a listed miss of the tone from idle, which row bank_plate of the bank
-catches instead; the driver's bit-to-bit skew (bit 7 turns on 209 ps after bit 0 at tt) is over the
-plan's 50 ps, with every row that it bears on met and the model carrying each bit's edges; and CI
-takes 43.6 minutes on eight cores against the plan's 30.
+catches instead, and CI takes 43.6 minutes on eight cores against the plan's 30.

@@ -359,3 +359,49 @@ With the drawn driver named in ``signoff/qdac_driver.toml``, LVS and ``signoff e
 ``floor``, ``ceil``, ``min``, ``max``, ``abs``, ``pow`` and ``sqrt``, but not ngspice's ``nint``.
 With each ``nint(x)`` written as ``floor(x+0.5)`` in a copy of the schematic (the same 446
 devices and sizes), DRC and LVS pass.
+
+Drawn driver at the schematic's sizes
+-------------------------------------
+
+The first drawing of the static driver took every size from the schematic, which had been tuned
+against estimated loads. Its extraction added 7 to 23 fF of wire to every gate line, 201 fF to the
+clock spine (30 fF assumed) and 85 fF to the sign spine, and up to 10 fF to each slice's NOR3 and
+NAND3 outputs, against 3 to 4 fF of last-stage gates in a light bit. The light bits then switched
+last, skew came out at 241 ps at tt and 416 ps at ss_cold (PMOS on from off), and driver_dnl at
+0.59 to 1.86 LSB. The clock and sign drivers were made two to four times stronger, every slice now
+gives its NOR3 and NAND3 widths explicitly, and the slices were tuned on the extracted driver and
+array at all three corners.
+
+Tuning each stage toward bit 7
+------------------------------
+
+The first retuning set each NOR3 or NAND3 to the delay of bit 7's, and each last stage to make up
+the rest of bit 7's edge. After two passes the skew was 26, 34 and 24 ps, but the next pass went
+back to 31, 43 and 25 ps (tt, ss_cold, ff_hot), because a larger gate also sharpens the edge into
+its last stage and the two corrections added up. Both stages of an edge are now scaled together by
+the edge's distance from the mean of the bits, averaged over the three corners, and three passes
+of that reached 5, 17 and 8 ps.
+
+Sign flop fed with SGN inverted
+-------------------------------
+
+To save one stage on the sign path, the sign flop was given SGN through an inverter, so that sn was
+two inverters after its Q. The flop's falling output is its slow one (the slave's keeper holds s
+low until the local ckb falls), and sn then fell 210 ps after the bits' qbuf rose at tt. A unit
+turning on to VREFH saw its NAND3 turn the NMOS on for about 400 ps first, and PMOS on from off
+spread by 74 ps at tt and 101 ps at ss_cold. The three-stage sign path is kept. It still reaches
+the NOR3 and NAND3 after the bits' own buffers (55 ps at tt, 110 ps at ss_cold), which the benches
+show no glitch from, while a bit that turns on as the sign falls sees its PMOS on for about 200 ps
+before its NMOS, which no bench covers yet.
+
+Aligned edges did not shorten the cal transient
+-----------------------------------------------
+
+Resized, the driver's edges land within 5 ps of each other at tt and 1.2 to 1.45 ns after the
+clock instead of 1.4 to 1.8 ns, yet the cal bench at tt took 8300 timepoints against 7974. A
+sample in which nothing changes costs 63 of them. The driver alone takes 44 a sample with the
+clock running and 8 with it stopped, and a lone RC on the same clock source takes 39. Most steps
+come from the clock source's breakpoints, after which ngspice starts again from a short step and
+grows it back to the 2 ns limit, so the alignment of the gate edges barely enters. What the driver
+sets is the cost of each timepoint, through its device count, which the wider fingers brought
+from 630 to 503.

@@ -5,8 +5,8 @@
 * CK does.
 .subckt qdac_driver_flop D CK RSTN RST Q VDD VSS
 
-* local second phase, fast against the master's path: the slave closes 41 ps before
-* a code launched on the falling edge reaches it (ff_hot)
+* local second phase, fast against the master's path: the slave closes 39 ps before
+* a code launched on the falling edge reaches it (ff_hot, schematic)
 xckp ckb CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xckn ckb CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -47,7 +47,7 @@ xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
 .ends qdac_driver_inv
 
 * Buffer after every flop, Y = A. Each output carries the widest slice's NOR3 or
-* NAND3 input, about 18 fF with its dummy: 95 ps from Q to qbuf_n at tt.
+* NAND3 input with its dummy: 120 ps from Q to qbuf_n at tt on the drawn driver.
 .subckt qdac_driver_buf A YN Y VDD VSS
 xp1 YN A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1 YN A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,7 +98,8 @@ xgn gnx GN VDD VSS qdac_driver_inv wn={wnn} wp={wnp}
 .subckt qdac_driver VDD VSS CLK RSTN D0 D1 D2 D3 D4 D5 D6 D7 SGN RSTI STBI
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 RST STB
 
-* clock spine to the eleven flops, about 30 fF of gates: 57 ps edges (20 to 80%) at tt
+* Clock spine to the eleven flops, 201 fF of drawn wire besides their gates: ck
+* crosses VDD/2 170 ps after CLK at tt and 250 ps at ss_cold.
 xck1 CLK ckn VDD VSS qdac_driver_inv wn=1.2u wp=2.4u
 xck2 ckn ck VDD VSS qdac_driver_inv wn=4u wp=8u
 
@@ -118,16 +119,16 @@ xfs SGN ck RSTN clear qs VDD VSS qdac_driver_flop
 xfr RSTI ck RSTN clear qr VDD VSS qdac_driver_flop
 xft STBI ck RSTN clear qt VDD VSS qdac_driver_flop
 
-* Sign spine, sn = !sign, to sixteen NOR3 and NAND3 inputs (about 90 fF): 66 ps edges
-* at tt. Every slice takes the same net, so it arrives alike at each.
+* Sign spine, sn = !sign, to sixteen NOR3 and NAND3 inputs and 85 fF of drawn wire:
+* 80 ps from sign to sn at tt, 130 ps at ss_cold. Every slice takes the same net, so
+* it arrives alike at each.
 xsbuf qs qsn sign VDD VSS qdac_driver_buf
 xsn sign sn VDD VSS qdac_driver_inv wn=6u wp=12u
 
-* Bit slices, started at 0.3/0.6 um for each 17 fF of line (RC 140 ps) and tuned on
-* the edges bench (code 255, extracted array) at tt and ss_cold until each of the four
-* edges spread by at most 15 ps over the bits. Bits 0 to 3 come out smaller than their
-* lines suggest, because those lines switch together there and see little of their
-* coupling, as in the codes 2^b - 1.
+* Bit slices, tuned on the edges bench against the drawn driver and array at tt,
+* ss_cold and ff_hot together: every edge spreads by at most 5 ps at tt and 17 ps at
+* ss_cold. A light bit's NOR3 and NAND3 are large against its last stage, because up
+* to 10 fF of wiring on gpx and gnx outweighs that stage's gates.
 xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=2.1u wpp=2.2u wnp=2.95u wnn=1.42u
 + norp=2.09u norn=1.68u nandp=1.81u nandn=2.47u padp=6.33u padn=9.89u
 xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=1.67u wpp=1.7u wnp=2.4u wnn=1.18u
@@ -146,9 +147,9 @@ xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.41u wpp=11.65u wnp=9.76u wnn=6.6
 + norp=5.46u norn=4.49u nandp=6.18u nandn=7.84u padp=0.15u padn=0.15u
 
 * Bits 0 to 3 share row 8, where each line couples 22 to 39 fF to its neighbours. A
-* dummy gate of 38 fF in the line's off state (8 fF on) makes the coupling a smaller
-* part of each line and holds a static line against its neighbour's edge. With 15 fF
-* dummies the DNL at code 8 was 0.76 LSB at ss_cold, with these 0.26 LSB.
+* dummy gate of 3 um2 makes the coupling a smaller part of each line and holds a
+* static line against its neighbour's edge. With 15 fF dummies the DNL at code 8 was
+* 0.76 LSB at ss_cold, with these 0.18 LSB on the drawn driver.
 xdgp0 VSS gp0 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdgp1 VSS gp1 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdgp2 VSS gp2 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -160,9 +161,9 @@ xdgn3 VDD gn3 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * Reset switch and strobe, each after a copy of the buffer's first stage, whose
 * inversion the output stage restores. RST drives the 88 um gate and its wiring, about
-* 210 fF, and falls 0.27 ns before bit 7's PMOS turns on at tt. STB drives the
-* strongarm's strobe and wiring, about 40 fF, and rises 60 ps before the gp lines of
-* the same edge turn the array off.
+* 210 fF, and falls 0.24 ns before the PMOS turn on at tt. STB drives the strongarm's
+* strobe and wiring, about 40 fF, and rises 0.36 ns before the lines of the same edge
+* turn the array off.
 xrbuf qr rn VDD VSS qdac_driver_inv wn=1u wp=2u
 xrdrv rn RST VDD VSS qdac_driver_inv wn=3u wp=6u ng=3
 xtbuf qt tn VDD VSS qdac_driver_inv wn=1u wp=2u
