@@ -1,7 +1,8 @@
 colqdac edges: qdac_driver's gate edges on the extracted array, every bit from off to VREFH, across to VREFL and off
 .include ../spice/qdac_driver.spice
-* At the default reltol the edges moved by up to 40 ps with the step limit; at 1e-4
-* and 0.1 ns they lie within 2 ps of a run with 20 ps steps, at half its CPU.
+* At the default reltol the edges moved by up to 40 ps with the step limit. At 1e-4
+* they lie within 2 ps of a run with 20 ps steps, and a 1 ns limit moves them by under
+* 0.5 ps against 0.1 ns, because the steps near an edge are set by the tolerance.
 .option klu reltol=1e-4
 .param tsample=15.625n
 
@@ -18,11 +19,12 @@ Rclk clk_src CLK 1k
 Vrstn rstn_src 0 pwl(0 0 {0.5*tsample} 0 {0.5*tsample+100p} {vdd})
 Rrstn rstn_src RSTN 1k
 
-* code 255 to VREFH in sample 2, to VREFL in sample 3, off from sample 4: the edges at
-* 3 T, 4 T and 5 T. Every bit switches at once, as in the codes 2^b - 1 that the
-* DNL compares with 2^b, so the lines of bits 0 to 3 see little of their coupling.
-Vcode code_src 0 pwl(0 0 {2.5*tsample} 0 {2.5*tsample+100p} {vdd} {4.5*tsample} {vdd} {4.5*tsample+100p} 0)
-Vsgn sgn_src 0 pwl(0 0 {2.5*tsample} 0 {2.5*tsample+100p} {vdd} {3.5*tsample} {vdd} {3.5*tsample+100p} 0)
+* code 255 to VREFH in sample 1, to VREFL in sample 2, off from sample 3: the edges at
+* 2 T, 3 T and 4 T, after one idle edge. Every bit switches at once, as in the codes
+* 2^b - 1 that the DNL compares with 2^b, so the lines of bits 0 to 3 see little of
+* their coupling.
+Vcode code_src 0 pwl(0 0 {1.5*tsample} 0 {1.5*tsample+100p} {vdd} {3.5*tsample} {vdd} {3.5*tsample+100p} 0)
+Vsgn sgn_src 0 pwl(0 0 {1.5*tsample} 0 {1.5*tsample+100p} {vdd} {2.5*tsample} {vdd} {2.5*tsample+100p} 0)
 Rcode code_src code 1k
 Rsgn sgn_src SGN 1k
 Vlow low 0 0
@@ -36,14 +38,16 @@ XA VREFH VREFL BB VDD 0 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 
 
 .control
 set num_threads=1
-let tstop = 6 * tsample
-tran 20p $&tstop 0 0.1n
+* The last edge crosses VDD/2 1.9 ns after its clock at ss_cold, so the run stops a quarter
+* sample (3.9 ns) after it.
+let tstop = 4.25 * tsample
+tran 20p $&tstop 0 1n
 rusage time
 
-* each bit's PMOS turns on after 3 T and off after 4 T, its NMOS on after 4 T and off after 5 T
-let edge_h = 3 * tsample
-let edge_l = 4 * tsample
-let edge_off = 5 * tsample
+* each bit's PMOS turns on after 2 T and off after 3 T, its NMOS on after 3 T and off after 4 T
+let edge_h = 2 * tsample
+let edge_l = 3 * tsample
+let edge_off = 4 * tsample
 let high_on = vector(8)
 let high_off = vector(8)
 let low_on = vector(8)
