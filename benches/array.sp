@@ -13,8 +13,8 @@ colqdac array: DNL of the charge per sample into BB held at VCM, to VREFH and to
 * mean of the inverter's NMOS against 0.3 um and its PMOS against 0.6 um, for gp
 * (scalep) and gn (scalen); tests/test_array_bench.py holds them to qdac_driver.
 .param rinv=8.2k
-.param scalep0=5.33 scalep1=4.2 scalep2=4.54 scalep3=5.43 scalep4=3.64 scalep5=6.41 scalep6=11.41 scalep7=20.39
-.param scalen0=4.83 scalen1=3.97 scalen2=4.36 scalen3=5.54 scalen4=3.65 scalen5=6.35 scalen6=11.03 scalen7=19.25
+.param scalep0=3.48 scalep1=2.42 scalep2=2.66 scalep3=3.27 scalep4=2.68 scalep5=5.13 scalep6=9.97 scalep7=19.49
+.param scalen0=3.4 scalen1=2.91 scalen2=3.18 scalen3=3.42 scalen4=2.67 scalen5=5.19 scalen6=9.93 scalen7=19.31
 
 * supply and references through their source impedance
 Vvdd vdd_src 0 {vdd}

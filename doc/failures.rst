@@ -382,6 +382,20 @@ its last stage and the two corrections added up. Both stages of an edge are now 
 the edge's distance from the mean of the bits, averaged over the three corners, and three passes
 of that reached 5, 17 and 8 ps.
 
+Last stages tuned away from their lines
+---------------------------------------
+
+Tuning every width of an edge together made a light bit's last inverter up to 1.8 times its
+line's share (one unit of scale for each 17 fF), because it also made up for the NOR3 or NAND3
+that the wiring slows. The array bench drives each line like its last stage, so with those widths
+its DNL at tt went from 0.22 to 0.73 LSB (bit 7 to VREFL), although the driver bench gave 0.12
+LSB. The last stages are back at their line-scaled widths, which the array bench uses unchanged,
+and only the NOR3 and NAND3 were tuned, to 11, 22 and 14 ps of skew at tt, ss_cold and ff_hot.
+driver_dnl then rose from 0.12, 0.27 and 0.07 LSB to 0.24, 0.45 and 0.15 LSB, worst at bit 7 to
+VREFL, although no edge of bit 7 lies more than 6 ps from the mean at VDD/2. The unit's switches
+conduct well away from VDD/2 (near 0.4 VDD for the PMOS and 0.7 VDD for the NMOS at ss_cold), so
+edges of different shapes that cross VDD/2 together still deliver different charge.
+
 Sign flop fed with SGN inverted
 -------------------------------
 

@@ -125,31 +125,34 @@ xft STBI ck RSTN clear qt VDD VSS qdac_driver_flop
 xsbuf qs qsn sign VDD VSS qdac_driver_buf
 xsn sign sn VDD VSS qdac_driver_inv wn=6u wp=12u
 
-* Bit slices, tuned on the edges bench against the drawn driver and array at tt,
-* ss_cold and ff_hot together: every edge spreads by at most 5 ps at tt and 17 ps at
-* ss_cold. A light bit's NOR3 and NAND3 are large against its last stage, because up
-* to 10 fF of wiring on gpx and gnx outweighs that stage's gates.
-xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=2.1u wpp=2.2u wnp=2.95u wnn=1.42u
-+ norp=2.09u norn=1.68u nandp=1.81u nandn=2.47u padp=6.33u padn=9.89u
-xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=1.67u wpp=1.7u wnp=2.4u wnn=1.18u
-+ norp=1.93u norn=1.54u nandp=1.64u nandn=2.46u padp=6.63u padn=10.07u
-xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=1.83u wpp=1.79u wnp=2.75u wnn=1.24u
-+ norp=1.94u norn=1.56u nandp=1.79u nandn=2.45u padp=6.6u padn=9.93u
-xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=2.13u wpp=2.26u wnp=2.71u wnn=1.97u
-+ norp=2.07u norn=1.67u nandp=1.75u nandn=2.64u padp=6.36u padn=9.78u
-xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=1.26u wpp=1.85u wnp=1.94u wnn=1.22u
-+ norp=1.8u norn=1.45u nandp=1.14u nandn=1.73u padp=6.85u padn=11.3u
-xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=2.15u wpp=3.39u wnp=2.98u wnn=2.32u
-+ norp=2.35u norn=1.88u nandp=1.95u nandn=2.66u padp=5.87u padn=9.56u
-xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.72u wpp=6.25u wnp=5.3u wnn=3.97u
-+ norp=3.59u norn=2.82u nandp=3.3u nandn=4.41u padp=3.69u padn=6.46u
-xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.41u wpp=11.65u wnp=9.76u wnn=6.67u
-+ norp=5.46u norn=4.49u nandp=6.18u nandn=7.84u padp=0.15u padn=0.15u
+* Bit slices. The last stages keep one unit of scale for each 17 fF of line, as the
+* array bench drives the lines. Bits 0 to 3 come out smaller than their lines suggest,
+* because those lines switch together in the codes 2^b - 1 and see little of their
+* coupling. The NOR3 and NAND3 were then tuned on the edges bench against the drawn
+* driver and array at tt, ss_cold and ff_hot together, to at most 11 ps of spread at
+* tt and 22 ps at ss_cold. A light bit's NOR3 and NAND3 are large against its last
+* stage, because up to 10 fF of wiring on gpx and gnx outweighs that stage's gates.
+xb0 q0 sn gp0 gn0 VDD VSS qdac_driver_bit wpn=1.21u wpp=1.75u wnp=2.7u wnn=0.69u
++ norp=2.01u norn=1.56u nandp=2.07u nandn=2.37u padp=2.91u padn=4.79u
+xb1 q1 sn gp1 gn1 VDD VSS qdac_driver_bit wpn=0.87u wpp=1.17u wnp=2.39u wnn=0.55u
++ norp=2.83u norn=2.98u nandp=4.02u nandn=3.78u padp=0.67u padn=1.43u
+xb2 q2 sn gp2 gn2 VDD VSS qdac_driver_bit wpn=0.97u wpp=1.25u wnp=2.74u wnn=0.54u
++ norp=2.69u norn=2.95u nandp=5.39u nandn=3.69u padp=0.84u padn=0.15u
+xb3 q3 sn gp3 gn3 VDD VSS qdac_driver_bit wpn=1.13u wpp=1.67u wnp=2.09u wnn=1.01u
++ norp=2.72u norn=2.48u nandp=2.47u nandn=4.03u padp=1.28u padn=2.73u
+xb4 q4 sn gp4 gn4 VDD VSS qdac_driver_bit wpn=0.79u wpp=1.63u wnp=1.58u wnn=0.81u
++ norp=1.66u norn=1.12u nandp=0.82u nandn=1.5u padp=3.7u padn=6.91u
+xb5 q5 sn gp5 gn5 VDD VSS qdac_driver_bit wpn=1.54u wpp=3.08u wnp=2.87u wnn=1.68u
++ norp=1.86u norn=1.3u nandp=0.95u nandn=1.75u padp=3.32u padn=6.53u
+xb6 q6 sn gp6 gn6 VDD VSS qdac_driver_bit wpn=3.04u wpp=5.88u wnp=5.38u wnn=3.27u
++ norp=2.42u norn=1.68u nandp=1.31u nandn=2.3u padp=2.38u padn=5.62u
+xb7 q7 sn gp7 gn7 VDD VSS qdac_driver_bit wpn=6.09u wpp=11.21u wnp=10.49u wnn=6.34u
++ norp=3.7u norn=2.63u nandp=2.35u nandn=4.12u padp=0.15u padn=2.76u
 
 * Bits 0 to 3 share row 8, where each line couples 22 to 39 fF to its neighbours. A
 * dummy gate of 3 um2 makes the coupling a smaller part of each line and holds a
 * static line against its neighbour's edge. With 15 fF dummies the DNL at code 8 was
-* 0.76 LSB at ss_cold, with these 0.18 LSB on the drawn driver.
+* 0.76 LSB at ss_cold, with these 0.25 LSB on the drawn driver.
 xdgp0 VSS gp0 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdgp1 VSS gp1 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdgp2 VSS gp2 VSS VSS sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -161,8 +164,8 @@ xdgn3 VDD gn3 VDD VDD sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * Reset switch and strobe, each after a copy of the buffer's first stage, whose
 * inversion the output stage restores. RST drives the 88 um gate and its wiring, about
-* 210 fF, and falls 0.24 ns before the PMOS turn on at tt. STB drives the strongarm's
-* strobe and wiring, about 40 fF, and rises 0.36 ns before the lines of the same edge
+* 210 fF, and falls 0.28 ns before the PMOS turn on at tt. STB drives the strongarm's
+* strobe and wiring, about 40 fF, and rises 0.39 ns before the lines of the same edge
 * turn the array off.
 xrbuf qr rn VDD VSS qdac_driver_inv wn=1u wp=2u
 xrdrv rn RST VDD VSS qdac_driver_inv wn=3u wp=6u ng=3
