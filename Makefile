@@ -148,21 +148,23 @@ check: setup all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 
-# The whole block's configuration takes three quarters of the cores and the drawn blocks' own
-# configurations, one after another, the rest. The blocks' runs then fill the cores that the
-# whole block's last long runs, which start late in its order, would leave idle.
-WHOLE_JOBS := $(shell n=$$(( $(JOBS) * 3 / 4 )); echo $$(( n > 0 ? n : 1 )))
-BLOCK_JOBS := $(shell n=$$(( $(JOBS) - $(WHOLE_JOBS) )); echo $$(( n > 0 ? n : 1 )))
+# The whole block's configuration takes every core. The drawn blocks' own configurations run
+# beside it, one after another on a quarter of the cores at a lower priority (nice 5), so they
+# take the cores that the whole block's last long runs and its faults leave idle, and slow it
+# little before that.
+BLOCK_JOBS := $(shell n=$$(( $(JOBS) / 4 )); echo $$(( n > 0 ? n : 1 )))
 BLOCK_CONFIGS := $(filter-out signoff/colqdac.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: signoff-whole signoff-blocks
 signoff-whole:
-	$(SIGNOFF) run signoff/colqdac.toml -j $(WHOLE_JOBS)
+	$(SIGNOFF) run signoff/colqdac.toml -j $(JOBS)
 
+# every block runs, and a failure in any fails the target at the end
 signoff-blocks:
-	@for config in $(BLOCK_CONFIGS); do \
-	  $(SIGNOFF) run $$config -j $(BLOCK_JOBS) || exit 1; \
-	done
+	@failed=""; for config in $(BLOCK_CONFIGS); do \
+	  nice -n 5 $(SIGNOFF) run $$config -j $(BLOCK_JOBS) || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

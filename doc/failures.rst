@@ -143,7 +143,8 @@ gate lines (40 to 350 fF) switched with RC products a factor of three apart, and
 on and off at other points of their edges than the lower bits'. The last stages are now scaled to
 each line's extracted load (one unit of scale for each 17 fF), and the worst DNL over the same seeds
 is 0.30 LSB. Making the pre-stages follow the same scale loaded the flops and moved bit 7's turn-on
-by up to 0.3 ns, so they are unchanged, and the driver's bit-to-bit skew stays an open item.
+by up to 0.3 ns, so they were left unchanged; the static driver that followed holds its
+bit-to-bit skew to the driver's own rows (driver_skew, driver_dnl).
 
 The kit's PCell library shares its temporary files between processes
 --------------------------------------------------------------------
