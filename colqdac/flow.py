@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from .bench import ROOT, print_figures
@@ -31,15 +32,29 @@ def run(work, timeout=1800):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    # The flow runs from the work folder, so nothing lands in FLOW_HOME.
+    # The flow runs from the work folder, so nothing lands in FLOW_HOME, and with a temporary folder
+    # of its own, short because ABC hangs on a long one, so that no tool run beside it shares its
+    # temporary files.
     command = ["make", f"--file={home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1"]
-    with open(work / "flow.log", "w") as log:
+    with open(work / "flow.log", "w") as log, tempfile.TemporaryDirectory(prefix="qflow") as temporary:
         try:
-            done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+            done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
+                                  env=os.environ | {"TMPDIR": temporary})
         except subprocess.TimeoutExpired:
             raise FlowError(f"the flow took more than {timeout} s, see {work / 'flow.log'}") from None
     if done.returncode:
-        raise FlowError(f"the flow stopped with exit code {done.returncode}, see {work / 'flow.log'}")
+        raise FlowError(f"the flow stopped with exit code {done.returncode}, see {work / 'flow.log'}; "
+                        f"it ended with: {tail(work / 'flow.log')}")
+
+
+def tail(log, lines=4):
+    """The last lines of a log that say something, joined with ' | ', so that a failure shows its cause."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        return f"(no log: {error.strerror})"
+    said = [line.strip() for line in text.splitlines() if line.strip()]
+    return " | ".join(said[-lines:]) if said else "(an empty log)"
 
 
 def _read(path):

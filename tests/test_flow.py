@@ -169,3 +169,15 @@ def test_no_flow_home_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.FlowError):
         flow.run(tmp_path / "run")
+
+
+def test_failure_names_the_log_tail(tmp_path):
+    log = tmp_path / "flow.log"
+    log.write_text("step one\n\nmake[1]: *** [Makefile:839: do-5_2_route] Error 1\nmake: *** [Makefile:1: route] Error 2\n")
+    assert flow.tail(log, lines=2) == "make[1]: *** [Makefile:839: do-5_2_route] Error 1 | make: *** [Makefile:1: route] Error 2"
+
+
+def test_failure_without_a_log_says_so(tmp_path):
+    assert flow.tail(tmp_path / "missing.log").startswith("(no log:")
+    (tmp_path / "empty.log").write_text("\n\n")
+    assert flow.tail(tmp_path / "empty.log") == "(an empty log)"
