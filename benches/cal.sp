@@ -16,6 +16,10 @@ Crstn rstn_pin 0 2f
 .include sequencer.inc
 
 .control
+* ngspice cuts the truncation-error tolerance trtol from 7 to 1 in any deck with an XSPICE
+* device; the co-simulation's bridges and sources need no tighter step than the tone's, so
+* this deck keeps ngspice's default of 7, as every deck without one does.
+set xtrtol=7
 tran 0.5n 1.515625u 0 2n
 .include counts.ctl
 

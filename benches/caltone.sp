@@ -15,6 +15,10 @@ Vrstn_driver rstn_pin RSTN 0
 .include sequencer.inc
 
 .control
+* ngspice cuts the truncation-error tolerance trtol from 7 to 1 in any deck with an XSPICE
+* device; the co-simulation's bridges and sources need no tighter step than the tone's, so
+* this deck keeps ngspice's default of 7, as every deck without one does.
+set xtrtol=7
 * 45 samples of calibration, then the tone's 307 from the closing reset on, one spare
 tran 0.5n 5.53125u 0 2n
 .include counts.ctl
