@@ -4,7 +4,7 @@ CPU time of the benches
 Every bench that simulates the whole block is one ngspice transient of the extracted array, bank and
 driver with the other blocks as schematics. Its cost is the number of timepoints times the cost of
 one timepoint, and the cost of a timepoint is set by the number of MOS instances, because the PSP103
-model and the maths library that it calls take about two thirds of it. The benches print their own
+model and the maths library that it calls take about three quarters of it. The benches print their own
 counts (``tran_points``, ``tran_rejected``, ``tran_iterations`` and ``tran_cpu_s`` for the tone and
 caltone, the ``rusage`` lines of ``benches/counts.ctl`` in the cal deck's log), so every figure below
 can be read again from any run.
@@ -19,13 +19,27 @@ block's share of the MOS model is its share of the MOS instances, an estimate by
 
 .. include:: cpu_profile.rst
 
-Three things follow from it. Device evaluation is two thirds of every timepoint, so the driver's MOS
-count shows directly in every whole-block transient. The extracted capacitors, and the floating
-resistor bodies that signoff ties down with 1e15 Ohm, cost about a tenth of a Newton iteration
-(the schematic tone's iterations against the extracted tone's). The co-simulation's own code takes
-no measurable CPU, but any XSPICE instance in a deck, even one idle digital source, makes ngspice
-take about half as many timepoints again (the probe at the foot of the table), which is why caltone
-and cal cost more per sample than the tone.
+Three things follow from it. Device evaluation is about three quarters of every timepoint, so the
+driver's MOS count shows directly in every whole-block transient: the extracted driver has 496 MOS
+instances (446 in its schematic; the extraction lists each drawn finger of a wide device on its own)
+against the array's 512, and takes about a third of the CPU by that count, and the extracted gate
+lines that it charges add timepoints as well (the tone's 18733 against 16774 with every block a
+schematic). The extraction (those fingers, the capacitors and the floating resistor bodies that
+signoff ties down with 1e15 Ohm) costs about a sixth of a Newton iteration (18.1 against 15.6 ms).
+The co-simulation's own code takes no measurable CPU, but any XSPICE instance in a deck, even one
+idle digital source, makes ngspice cut its truncation-error tolerance trtol from 7 to 1 ("Reducing
+trtol to 1 for xspice 'A' devices" in the log), and the deck then takes far more timepoints (the
+probe at the foot of the table). The cal and caltone decks now keep the default of 7 with
+``set xtrtol=7``, as every deck without a digital source runs.
+
+The drawn driver's cost
+-----------------------
+
+The static driver, drawn and extracted, replaced a schematic C2MOS driver of about 250 MOS. With the
+same levers in place, the tone at tt went from 13684 to 18733 timepoints, caltone from 24974 to
+40628 and cal from 5341 to 8377 (the last runs of the lever table with the old driver, against
+``make profile`` above). Its gate lines switch about 2 pF at 64 MHz, which also shows in the power
+from VDD (about 85 uW against 30 uW with every block a schematic, tone at tt).
 
 Levers
 ------
@@ -63,6 +77,15 @@ smallest term.
      - cal
      - 6028 to 5341 (-11%)
      - rc_error 0.5607 to 0.5574%, pre-trim 12.333 to 12.330%
+   * - ngspice's default trtol of 7 kept in the decks with XSPICE devices (``set xtrtol=7``),
+       drawn driver
+     - cal
+     - 8377 to 4960 (-41%); 540 s of CPU (under perf) to 302 s
+     - rc_error 0.76348 to 0.76358%, pre-trim 12.538 to 12.538%, trim 10, done 0.680 us
+   * - the same
+     - caltone
+     - 40628 to 22199 (-45%); 2677 s of CPU (under perf) to 1567 s
+     - image -59.535 to -59.552 dBc, HD3 -70.786 to -70.886 dBc, trim 10, done 0.680 us
    * - the switching deck's edges centred and a 2 ns step limit
      - model
      - 150 to 115 s of CPU for the deck
@@ -85,7 +108,29 @@ smallest term.
      - unchanged: its steps are set by the switching, not by the limit
      - identical
 
-The configurations also run side by side: ``make check`` gives the whole block's configuration three
-quarters of the cores and the drawn blocks' configurations, one after another, the rest, so the
-blocks fill the cores that the whole block's last long runs (the model bench at tt, tone_idle and the
-keeper fault) would leave idle.
+The configurations also run side by side: ``make check`` gives the whole block's configuration
+every core and runs the drawn blocks' configurations beside it, one after another on a quarter of
+the cores at nice 5, so they take the cores that the whole block's last long runs and its faults
+(the keeper fault reruns tone_idle at ff_hot after every row) leave idle. An earlier split, three
+quarters of the cores for the whole block and the rest for the blocks, left those cores idle once
+the blocks had ended.
+
+Budget
+------
+
+The budget is the tone at most 250 s and caltone at most 350 s of CPU at tt, and ``.ci/run`` at most
+30 minutes on 8 cores. It is not met, and ``ci_time`` stays in ``signoff/pending`` with the figures
+of each attempt:
+
+1. The first levers of the table (breakpoints aligned, digital stimuli, step limits, the ring tied,
+   the tap fault aimed at its own row, the configurations side by side), with the old driver: the
+   project's CI of commit fcbbf4c took 83 minutes (4968 s), and failed on other rows.
+2. Solver settings that would change every figure a little, each run at tt and not taken: Gear
+   integration (no fewer timepoints), trtol 15 (the tone stopped with "timestep too small") and a
+   100 pF decoupling capacitor on VDD (no change in timepoints).
+3. trtol kept at 7 in cal and caltone and the blocks moved into the idle cores, with the drawn
+   driver: CI_RESULT
+
+The drawn driver makes the tone about 1400 s and caltone about 1570 s of CPU at tt (loaded machine),
+five times the budget. What is left to take is the driver's MOS count and the number of
+whole-block transients that the specification's rows ask for (eight each of tone, caltone and cal).

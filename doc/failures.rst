@@ -422,3 +422,23 @@ come from the clock source's breakpoints, after which ngspice starts again from 
 grows it back to the 2 ns limit, so the alignment of the gate edges barely enters. What the driver
 sets is the cost of each timepoint, through its device count, which the wider fingers brought
 from 630 to 503.
+The cal deck holds XSPICE devices, and ngspice then cuts its truncation-error tolerance trtol from 7
+to 1, which is why a lone RC on the clock took so many steps there. With trtol kept at 7
+(``set xtrtol=7``), as in every deck without XSPICE devices, the cal bench at tt takes 4960
+timepoints against 8377 and caltone 22199 against 40628, with the same figures (``doc/cpu.rst``).
+
+The whole block's CI stopped on the tap row and the flow
+---------------------------------------------------------
+
+The project's CI of commit fcbbf4c failed the whole block on three rows besides the open ones. Row
+model_hd3 read 3.73 dB against its 3 dB with the old driver; that run's folders were not kept, so
+the cause was not isolated. With the drawn driver the
+model bench at tt gives 2.19 dB (model -72.59 dBc, transistors -70.40 dBc,
+``signoff sim signoff/colqdac.toml model --corner tt``), and the model's switching terms stay an open
+item (``model_switching``). Row tap_level ran the tap deck at the three corners, and signoff refused it because the deck never uses
+the corners' supply {vdd}; the threshold tap is a divider between the references with no VDD pin,
+which the row's reason now says. The flow bench stopped with the flow's exit code 2, and the
+output that CI printed did not hold the flow's log, so the cause was not seen; the same flow passes
+here on its own and with the whole block's runs. The flow now runs with a temporary folder of its
+own (the kit's PCell library shares its temporary files between processes, above), and its error
+names the last lines of its log, so a failure shows its cause in what CI prints.
