@@ -177,7 +177,8 @@ the open item that will.
      - Static flops with an asynchronous reset from RSTN hold every unit off (gp high, gn low) and RST
        and STB low from power-up until the first code.
      - rows powerup_lines and powerup_vrefh of ``signoff/qdac_driver.toml`` (CLK stopped, RSTN low,
-       every corner); no shunt in any simulation of ``signoff/colqdac.toml``
+       every corner), without a shunt; ``signoff/colqdac.toml`` keeps its 1 GOhm shunt because the
+       core's operating point at ss_cold needs it, with no driver in the circuit
    * - 22
      - The Metal2 BB spine (32 Ohm end to end) put the DNL at the 127 to 128 carry at +0.69 LSB with
        BB taken from one end, which capacitance-only extraction cannot show.

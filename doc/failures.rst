@@ -76,7 +76,11 @@ failed. A shunt on every node (``rshunt``) gives those nodes a DC path. At 1 TOh
 mismatch samples of the tone still failed their operating point; at 1 GOhm every operating point of
 the benches converges without stepping, and the shunt leaves the figures alone (1 nS against the
 1.3 mS at BB, a 2 us time constant on a 2 fF flop node that holds for 8 ns). The static driver has
-no floating node, and the shunt is gone from every simulation.
+no floating node, and with the shunt removed the whole block's benches at tt converged. At ss_cold
+the tone's trim search, which holds the core alone with static gate lines and no driver, then
+repeated gmin stepping for over 15 minutes without finishing its first operating point, so the
+flops were not the only cause. The whole block's configuration keeps the 1 GOhm shunt for that
+case; the driver's own configuration runs without it.
 
 Strobe lost to a hold race between the sequencer and the driver
 -----------------------------------------------------------------
