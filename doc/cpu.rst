@@ -14,7 +14,7 @@ Where the time goes
 
 ``make profile`` runs the tone, caltone and cal benches at tt under ``perf record``, and the tone
 once more with every block as a schematic, then writes the table below with the CPU's share of each
-library. It needs perf (Debian's linux-perf) and takes about half an hour of CPU on four cores. A
+library. It needs perf (Debian's linux-perf) and takes about 75 minutes, four runs on four cores. A
 block's share of the MOS model is its share of the MOS instances, an estimate by count.
 
 .. include:: cpu_profile.rst

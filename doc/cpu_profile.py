@@ -2,7 +2,7 @@
 
 Runs the tone, caltone and cal benches at tt under `perf record`, and the tone once more with every
 block as a schematic, then writes a table of their transient counts and of the CPU's share by
-library. Needs perf (Debian's linux-perf) and takes about half an hour of CPU on four cores.
+library. Needs perf (Debian's linux-perf) and takes about 75 minutes, four runs on four cores.
 """
 
 import os

@@ -90,7 +90,7 @@ Design runs that CI does not make, each a make target:
 
 | target | what it runs |
 |---|---|
-| `make tone-mismatch` | the tone at tt without mismatch and on the five mismatch seeds, into `build/tone_mismatch/` (six transients on two cores, about 40 minutes) |
+| `make tone-mismatch` | the tone at tt without mismatch and on the five mismatch seeds, into `build/tone_mismatch/` (six transients on two cores) |
 | `make layout`, `make layout-png` | the GDS of the array, the bank and the driver into `build/layout/`, and their pictures in `doc/` (the driver beside the array) |
 | `make bb-join` | the array and the bank abutted as in the macro (`layout/bb_join.py`): their BB straps must join along the bank's height, and the pair must pass DRC and LVS (`layout/checks/bb_join.toml`) |
 | `make array-rc` | the array bench at tt on the array extracted with wire resistance (`rcx/qdac_array.toml`) beside capacitance only, recorded in `doc/array_rc.rst` |
@@ -101,6 +101,7 @@ Design runs that CI does not make, each a make target:
 | `make model-params` | the `modelparams` bench at tt, ss_cold and ff_hot, recorded in `colqdac/model_params/` for the model |
 | `make model-records` | the model's long records: HD3 against R·C error, the calibration residual over 1000 draws at each corner, two tones and the out-of-band floor (`doc/model.rst`) |
 | `make flow` | qdac_seq through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
+| `make profile` | the tone, caltone and cal at tt under `perf record`, and the tone with every block a schematic, recorded in `doc/cpu_profile.rst` for `doc/cpu.rst` (needs perf; four transients side by side, then three short ones, about 75 minutes) |
 
 `python3 doc/plots.py RUN LABEL --out DIR` redraws the tone plots from a tone run's folder (by
 default into `doc/`), and `make results` writes the datasheet's results table from the folders of the
@@ -120,5 +121,5 @@ last `make check`.
 | `signoff/` | the configurations, the locked limits and the open items |
 | `rcx/` | the array's configuration with wire resistance, run by `make array-rc` and kept out of CI |
 | `crossed/` | configurations with the crossed corners, and the script that runs them |
-| `doc/` | datasheet, model, sequencer, flow, calibration, design review, design failures and their generators |
+| `doc/` | datasheet, model, sequencer, flow, calibration, CPU time, design review, design failures and their generators |
 | `tests/` | tests of the code generator, the model, the measurements, the benches and the sequencer, and the planted faults |
