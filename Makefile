@@ -148,16 +148,20 @@ check: setup all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 
-# The whole block's configuration takes every core. The drawn blocks' own configurations run
-# beside it, one after another on a quarter of the cores at a lower priority (nice 5), so they
-# take the cores that the whole block's last long runs and its faults leave idle, and slow it
-# little before that.
-BLOCK_JOBS := $(shell n=$$(( $(JOBS) / 4 )); echo $$(( n > 0 ? n : 1 )))
+# The whole block's configuration runs half again as many runs at once as there are cores. Its runs
+# start in the order of its rows, so the long ones of its last rows (the model bench at tt with its
+# own transistor tone, tone_idle) would otherwise start only when caltone's eight end, and run on
+# alone at its tail; each run then takes longer on the clock, within its time-out. The drawn blocks'
+# own configurations run beside it, one after another, on half as many runs as there are cores at a
+# lower priority (nice 5): they take little while the whole block fills the cores and the rest at
+# its tail, where its planted keeper fault reruns tone_idle alone.
+WHOLE_JOBS := $(shell n=$$(( $(JOBS) * 3 / 2 )); echo $$(( n > 0 ? n : 1 )))
+BLOCK_JOBS := $(shell n=$$(( $(JOBS) / 2 )); echo $$(( n > 0 ? n : 1 )))
 BLOCK_CONFIGS := $(filter-out signoff/colqdac.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: signoff-whole signoff-blocks
 signoff-whole:
-	$(SIGNOFF) run signoff/colqdac.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/colqdac.toml -j $(WHOLE_JOBS)
 
 # every block runs, and a failure in any fails the target at the end
 signoff-blocks:
