@@ -2,12 +2,15 @@
 
 The model takes its parameters from colqdac.modelparams, run on this corner's cells, and predicts the
 tone at the searched trim, the calibration and the noise. At tt the tone bench's transistor run with
-the same codes and trim follows, and hd3_delta_db is the difference of the two HD3 figures.
+the same codes and trim runs beside the block simulations, from the moment the first of them has
+found the trim, and hd3_delta_db is the difference of the two HD3 figures. That is two ngspice
+processes for the length of the block simulations.
 """
 
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,18 +56,34 @@ def model_figures(params, trim, temperature):
     }
 
 
+def measure_with_tone(folder, header, netlist):
+    """The model's parameters, with the transistor tone at the searched trim run beside the block
+    simulations: it needs only the trim, which the first deck finds, and it is the longer of the two."""
+    with ThreadPoolExecutor(1) as pool:
+        started = []
+
+        def start_tone(trim):
+            lines = (RESET_TRIM_LINE, f"let trim_code = {trim}")
+            started.append(pool.submit(run_deck, "tone", deck(BENCHES / "tone.sp", lines), folder, header, netlist))
+
+        measured = modelparams.measure(folder, header, netlist, on_trim=start_tone)
+        if len(started) != 1:
+            raise BenchError("the transistor tone did not start after the trim search")
+        started[0].result()
+    return measured
+
+
 def main():
     try:
         folder, header, netlist = environment()
-        measured = modelparams.measure(folder, header, netlist)
+        at_tt = os.environ.get("SIGNOFF_CORNER") == "tt"
+        measured = (measure_with_tone if at_tt else modelparams.measure)(folder, header, netlist)
         path = Path(folder) / modelparams.FILE_NAME
         modelparams.write(path, measured, os.environ.get("SIGNOFF_CORNER", "unnamed"))
         params = model.load(path)
         trim = int(measured["trim"])
         figures = model_figures(params, trim, corner_temperature())
-        if os.environ.get("SIGNOFF_CORNER") == "tt":
-            run_deck("tone", deck(BENCHES / "tone.sp", (RESET_TRIM_LINE, f"let trim_code = {trim}")),
-                     folder, header, netlist)
+        if at_tt:
             transistors = spectrum.measure(folder)
             figures["hd3_dbc"] = transistors["hd3_dbc"]
             figures["image_dbc"] = transistors["image_dbc"]

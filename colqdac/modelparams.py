@@ -240,10 +240,16 @@ def unit_deck(units=UNITS):
 
 # measurement
 
-def measure(folder, header, netlist):
-    """The model's parameters at the corner of `header`, in SI units."""
+def measure(folder, header, netlist, on_trim=None):
+    """The model's parameters at the corner of `header`, in SI units.
+
+    on_trim(trim), when given, is called with the searched trim as soon as the first deck has found
+    it, before the block simulations, so that a caller can start a run that needs only the trim.
+    """
     folder = Path(folder)
     core = core_figures(run_deck("modelparams", deck(BENCHES / "modelparams.sp"), folder, header, netlist))
+    if on_trim is not None:
+        on_trim(int(core["trim"]))
     ac = run_deck("blockparams", blockparams_deck(core["trim"]), folder, header, netlist)
     block = ac_figures(ac)
     if block["trim_code"] != core["trim"]:
