@@ -39,12 +39,23 @@ def run(work, timeout=1800):
     with open(work / "flow.log", "w") as log, tempfile.TemporaryDirectory(prefix="qflow") as temporary:
         try:
             done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
-                                  env=os.environ | {"TMPDIR": temporary})
+                                  env=flow_environment(os.environ, temporary))
         except subprocess.TimeoutExpired:
             raise FlowError(f"the flow took more than {timeout} s, see {work / 'flow.log'}") from None
     if done.returncode:
         raise FlowError(f"the flow stopped with exit code {done.returncode}, see {work / 'flow.log'}; "
                         f"it ended with: {tail(work / 'flow.log')}")
+
+
+# A make that runs this bench (make check runs its configurations with -j 2) hands its job server
+# and -j to every make below it through these variables, and the flow's own Makefile is not safe to
+# run in parallel: two of its steps then raced, and one stopped on a target not made yet.
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(environment, temporary):
+    """The flow's environment: this one without an outer make's flags, with its own TMPDIR."""
+    return {key: value for key, value in environment.items() if key not in MAKE_VARIABLES} | {"TMPDIR": temporary}
 
 
 def tail(log, lines=4):

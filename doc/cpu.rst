@@ -7,7 +7,10 @@ one timepoint, and the cost of a timepoint is set by the number of MOS instances
 model and the maths library that it calls take about three quarters of it. The benches print their own
 counts (``tran_points``, ``tran_rejected``, ``tran_iterations`` and ``tran_cpu_s`` for the tone and
 caltone, the ``rusage`` lines of ``benches/counts.ctl`` in the cal deck's log), so every figure below
-can be read again from any run.
+can be read again from any run. ngspice's own transient time (``tran_cpu_s``, its "Transient
+analysis time") counts the clock: it matches the CPU only while every run has a core to itself,
+and in CI, where runs share the cores, the tone at tt reads 2031 s against 1278 s of CPU
+(``cpu_s``, the deck processes' own CPU). The tables below come from runs that each had a core.
 
 Where the time goes
 -------------------
@@ -90,6 +93,11 @@ smallest term.
      - model
      - 150 to 115 s of CPU for the deck
      - charges per sample within 1% of the smallest (the turn-off charge)
+   * - the model bench's transistor tone at tt started as soon as the trim is found, beside its
+       block simulations, so the bench lasts the longer of the two and not their sum
+     - model
+     - the same decks; 1515 s of CPU run one after the other, 1536 s side by side
+     - identical: hd3_delta_db 5.17233 dB both ways
    * - the tap fault aimed at the tap's own row (tap_level, a DC operating point) in place of
        rc_error (cal at three corners)
      - fault
@@ -108,12 +116,15 @@ smallest term.
      - unchanged: its steps are set by the switching, not by the limit
      - identical
 
-The configurations also run side by side: ``make check`` gives the whole block's configuration
-every core and runs the drawn blocks' configurations beside it, one after another on a quarter of
-the cores at nice 5, so they take the cores that the whole block's last long runs and its faults
-(the keeper fault reruns tone_idle at ff_hot after every row) leave idle. An earlier split, three
-quarters of the cores for the whole block and the rest for the blocks, left those cores idle once
-the blocks had ended.
+The configurations also run side by side. ``make check`` gives the whole block's configuration half
+again as many runs at once as there are cores: signoff starts runs in the order of the rows, so the
+model bench at tt (its block simulations, then its own transistor tone) and tone_idle, whose rows
+come last, would otherwise start only when caltone's eight runs end, and then run on alone. The
+drawn blocks' configurations run beside it, one after another, on half as many runs as there are
+cores at nice 5, so they take little while the whole block fills the cores and the rest at its
+tail, where the planted keeper fault reruns tone_idle at ff_hot alone after every row. The long
+benches' time-outs allow for runs that share a core. An earlier split, three quarters of the cores
+for the whole block and the rest for the blocks, left those cores idle once the blocks had ended.
 
 Budget
 ------
@@ -128,9 +139,10 @@ of each attempt:
 2. Solver settings that would change every figure a little, each run at tt and not taken: Gear
    integration (no fewer timepoints), trtol 15 (the tone stopped with "timestep too small") and a
    100 pF decoupling capacitor on VDD (no change in timepoints).
-3. trtol kept at 7 in cal and caltone and the blocks moved into the idle cores, with the drawn
-   driver: CI_RESULT
+3. trtol kept at 7 in cal and caltone, and the runs scheduled so that no core idles at the tail,
+   with the drawn driver: ``.ci/run`` on a clean clone of commit 14ba104 took 91.4 minutes (5485 s)
+   on 8 cores. The model bench's tone beside its block simulations came after that run.
 
-The drawn driver makes the tone about 1400 s and caltone about 1570 s of CPU at tt (loaded machine),
-five times the budget. What is left to take is the driver's MOS count and the number of
+The drawn driver makes the tone 1402 s and caltone 1567 s of CPU at tt, each run with a core to
+itself, five times the budget. What is left to take is the driver's MOS count and the number of
 whole-block transients that the specification's rows ask for (eight each of tone, caltone and cal).

@@ -80,7 +80,9 @@ no floating node, and with the shunt removed the whole block's benches at tt con
 the tone's trim search, which holds the core alone with static gate lines and no driver, then
 repeated gmin stepping for over 15 minutes without finishing its first operating point, so the
 flops were not the only cause. The whole block's configuration keeps the 1 GOhm shunt for that
-case; the driver's own configuration runs without it.
+case; the driver's own configuration runs without it. With the drawn driver the shunt does move
+the figures a little: at tt the tone's HD3 reads -72.8 dBc with it against -70.4 dBc without, and
+rc_error 0.67% against 0.76% (the CI run and the runs of ``doc/cpu.rst``), far inside their limits.
 
 Strobe lost to a hold race between the sequencer and the driver
 -----------------------------------------------------------------
@@ -436,13 +438,23 @@ The whole block's CI stopped on the tap row and the flow
 
 The project's CI of commit fcbbf4c failed the whole block on three rows besides the open ones. Row
 model_hd3 read 3.73 dB against its 3 dB with the old driver; that run's folders were not kept, so
-the cause was not isolated. With the drawn driver the
-model bench at tt gives 2.19 dB (model -72.59 dBc, transistors -70.40 dBc,
-``signoff sim signoff/colqdac.toml model --corner tt``), and the model's switching terms stay an open
-item (``model_switching``). Row tap_level ran the tap deck at the three corners, and signoff refused it because the deck never uses
-the corners' supply {vdd}; the threshold tap is a divider between the references with no VDD pin,
-which the row's reason now says. The flow bench stopped with the flow's exit code 2, and the
-output that CI printed did not hold the flow's log, so the cause was not seen; the same flow passes
-here on its own and with the whole block's runs. The flow now runs with a temporary folder of its
-own (the kit's PCell library shares its temporary files between processes, above), and its error
-names the last lines of its log, so a failure shows its cause in what CI prints.
+the cause was not isolated (the drawn driver's figures are in the next note). Row tap_level ran the
+tap deck at the three corners, and signoff refused it because the deck never uses the corners'
+supply {vdd}; the threshold tap is a divider between the references with no VDD pin, which the
+row's reason now says. The flow bench stopped with the flow's exit code 2. Its error now names the
+last lines of the flow's log, and the next clean-clone run showed the cause: ``make check`` runs the
+configurations with ``make -j 2``, that make hands its -j and job server to every make below it
+through MAKEFLAGS, and the OpenROAD flow's own Makefile, run in parallel, stopped on "No rule to make
+target 2_1_floorplan.sdc". The flow bench now runs the flow without an outer make's variables, and
+with a temporary folder of its own.
+
+Model HD3 moved by the 1 GOhm shunt
+-----------------------------------
+
+With the drawn driver and no shunt, the model bench at tt gave 2.19 dB between the model's HD3 and
+the transistors' (model -72.59 dBc, transistors -70.40 dBc, ``signoff sim signoff/colqdac.toml model
+--corner tt``). With the shunt that the core's operating point at ss_cold needs, the clean-clone run
+gave 5.17 dB (model -67.65 dBc, transistors -72.82 dBc), over the row's 3 dB. Between the two sets
+of block figures the switching deck's C_on to VREFH moved by 2.6% and the edges deck's PMOS-on
+edges by 32 ps, and the model's HD3 rests on those terms. Row model_hd3 is in ``signoff/pending``
+until the model carries its switching terms as the review asks (``model_switching``).

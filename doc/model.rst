@@ -63,8 +63,8 @@ bank) below.
 
 A first model without the bits' own gate edges put its HD3 null near -0.1% of R·C and the
 transistors' lies near +0.5%, so at the searched trim it gave -72.4 dBc against -67.4 dBc, 5.0 dB
-apart. With each bit's edges from the ``edges`` deck the difference at tt is 2.3 dB
-(``doc/failures.rst``).
+apart. With each bit's edges from the ``edges`` deck the difference at tt was 2.3 dB with the old
+driver; with the drawn driver it is 5.2 dB in CI, and row model_hd3 is open (``doc/failures.rst``).
 
 The model's image is about -66 dBc at every R·C error, against -59 dBc on transistors. The model
 leaves out what sets the transistors' image: the gate edges that move with the code within a

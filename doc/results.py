@@ -13,7 +13,7 @@ CONFIGURATIONS = ("colqdac", "qdac_array", "cbb_bank", "qdac_driver")
 
 # where each bench's figures come from
 SOURCES = {
-    "model": "model, block figures of the extracted array and bank",
+    "model": "model, block figures of the extracted array, bank and driver",
     "logic": "logic simulation (Icarus) of the RTL",
     "flow": "standard-cell layout of the OpenROAD flow",
 }
@@ -22,7 +22,7 @@ TRANSISTORS = {"colqdac": "transistors: extracted array, bank and driver, other 
                "qdac_driver": "transistors: extracted driver and array"}
 # Benches with no analog corner: signoff reports them at tt, which says nothing of where they ran.
 WHERE = {"flow": "slow and fast Liberty corners", "logic": "no corner"}
-EXCEPTIONS = {"model.hd3_delta_db": "model against a transistor tone, extracted array and bank"}
+EXCEPTIONS = {"model.hd3_delta_db": "model against a transistor tone, extracted array, bank and driver"}
 
 
 def sources(root, name):

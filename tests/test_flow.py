@@ -181,3 +181,10 @@ def test_failure_without_a_log_says_so(tmp_path):
     assert flow.tail(tmp_path / "missing.log").startswith("(no log:")
     (tmp_path / "empty.log").write_text("\n\n")
     assert flow.tail(tmp_path / "empty.log") == "(an empty log)"
+
+
+def test_flow_runs_without_an_outer_makes_flags():
+    outer = {"PATH": "/usr/bin", "MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j2", "MAKELEVEL": "1",
+             "TMPDIR": "/tmp"}
+    assert flow.flow_environment(outer, "/tmp/qflow1") == {"PATH": "/usr/bin", "TMPDIR": "/tmp/qflow1"}
+    assert outer["MAKEFLAGS"].startswith(" -j2")

@@ -26,45 +26,51 @@ CMOS Digital RF Transmitters" (Paro Filho, Craninckx, Wambacq, Ingels), chapters
 
 ## Results
 
-The conductance array and the C_BB bank are drawn (`layout/core.py`) and pass DRC and LVS in
-`signoff/qdac_array.toml` and `signoff/cbb_bank.toml`. Every figure below comes from the `make check`
-run of commit 7a2165e on a clean clone, with the extracted array and bank and the other blocks as
-schematics; the model's rows come from the model of errors and noise with block figures of each
-corner, the sequencer's from logic simulation and its flow. Mismatch rows use the kit's mismatch models
-with fixed seeds at tt. The verdicts are SIGNOFF PASS for the array and the bank and SIGNOFF OPEN for
-the whole block, whose open items are listed in `signoff/pending`. Every row is in
+The conductance array, the C_BB bank and the driver are drawn (`layout/core.py`) and pass DRC and
+LVS in `signoff/qdac_array.toml`, `signoff/cbb_bank.toml` and `signoff/qdac_driver.toml`. Every figure
+below comes from the `make check` run of commit 14ba104 on a clean clone, with the extracted array,
+bank and driver and the other blocks as schematics; the model's rows come from the model of errors
+and noise with block figures of each corner, the sequencer's from logic simulation and its flow.
+Mismatch rows use the kit's mismatch models with fixed seeds at tt. The verdicts are SIGNOFF PASS for
+the array, the bank and the driver, and SIGNOFF FAIL for the whole block in that run: its flow rows
+were not measured (the flow stopped under make's -j, which the flow bench no longer hands on), and
+model_hd3 was missed; it is now in `signoff/pending` with the other open items. Every row is in
 `doc/results.rst`, generated from that run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function: fundamental at BB | 0.57 to 0.63 V | 0.601 V | every corner | met |
-| image at F_S - f0 | ≤ -55 dBc | -59.1 dBc | ss_cold | met |
-| image_mismatch | ≤ -55 dBc | -59.3 dBc | 5 seeds | met |
-| hd3 | ≤ -45 dBc | -60.2 dBc (-67.5 at tt) | ff_hot | met |
-| hd3_mismatch | ≤ -45 dBc | -65.9 dBc | 5 seeds | met |
+| image at F_S - f0 | ≤ -55 dBc | -59.2 dBc | ss_cold | met |
+| image_mismatch | ≤ -55 dBc | -59.4 dBc | 5 seeds | met |
+| hd3 | ≤ -45 dBc | -61.5 dBc (-72.8 at tt) | ff_hot | met |
+| hd3_mismatch | ≤ -45 dBc | -71.3 dBc | 5 seeds | met |
 | noise at 20 MHz, mid-code (estimate from .noise) | ≤ -148 dBc/Hz | -168.3 dBc/Hz | ff_hot | met |
-| power from VDD, VREFH and VREFL | ≤ 300 uW | 98.6 uW | tt | met |
-| rc_error, R·C after trim | ±4 % | +0.56 to +1.24 % | every corner | met |
-| rc_error_mismatch | ±4 % | +0.45 to +0.67 % | 5 seeds | met |
-| rc_error_pretrim (printed) | none | -6.8 to +33.5 % | every corner | printed |
+| power from VDD, VREFH and VREFL (magnitudes) | ≤ 300 uW | 161.3 uW: VDD 85.5, VREFH 60.1, VREFL sinks 15.7 | tt | met |
+| rc_error, R·C after trim | ±4 % | +0.67 to +1.34 % | every corner | met |
+| rc_error_mismatch | ±4 % | +0.56 to +0.79 % | 5 seeds | met |
+| rc_error_pretrim (printed) | none | -6.7 to +33.6 % | every corner | printed |
 | done after reset release | ≤ 2 us | 0.68 us | every corner | met |
-| caltone image, HD3, noise, power | as above | -59.2 dBc, -64.3 dBc, -168.4 dBc/Hz, 98.4 uW | worst corner | met |
-| caltone mismatch image, HD3, noise | as above | -59.3 dBc, -66.2 dBc, -168.7 dBc/Hz | 5 seeds | met |
-| array_dnl (qdac_array) | ≤ 0.5 LSB | 0.30 LSB | 30 seeds | met |
+| caltone image, HD3, noise, power | as above | -59.3 dBc, -64.5 dBc, -168.4 dBc/Hz, 161.3 uW | worst corner | met |
+| caltone mismatch image, HD3, noise | as above | -59.5 dBc, -70.5 dBc, -168.8 dBc/Hz | 5 seeds | met |
+| array_dnl (qdac_array) | ≤ 0.5 LSB | 0.38 LSB | 30 seeds | met |
 | bank_span (cbb_bank) | ≥ 1.667 | 1.899 | ff_hot | met |
+| driver_dnl (qdac_driver), drawn driver on the drawn array | ≤ 0.5 LSB | 0.45 LSB | ss_cold | met |
+| driver_skew (project row), gate edges bit to bit | ≤ 50 ps | 21.9 ps | ss_cold | met |
+| powerup_lines, powerup_vrefh (project rows), CLK stopped and RST_N low | 10 mV, 0.3 uA | 0.02 mV, 0.0009 uA | ff_hot | met |
 | offset_sigma, kickback (project rows) | 1 mV, 0.2 mV | 0.70 mV, 0.025 mV | 30 seeds, every corner | met |
-| image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -59.6 dBc, -60.2 dBc | ff_hot | met |
-| model_hd3, model against a transistor tone | ≤ 3 dB | 2.3 dB (model -65.2, transistors -67.5 dBc) | tt | met |
-| model_residual (project row), largest over 200 model draws | ≤ 4 % | 3.13 % | ss_cold | met |
+| tap_level (project row), TAP against its design value | ±1.5 mV | -0.10 mV | ss_cold | met |
+| image_from_idle, hd3_from_idle (project rows) | -55 dBc, -45 dBc | -59.8 dBc, -61.5 dBc | ff_hot | met |
+| model_hd3, model against a transistor tone | ≤ 3 dB | 5.2 dB (model -67.6, transistors -72.8 dBc) | tt | open |
+| model_residual (project row), largest over 200 model draws | ≤ 4 % | 3.04 % | ss_cold | met |
 | logic_bench, logic_reset (Icarus, analog model of the trial) | 0, 0 | 0 failures in 113 searches, 0 unknown outputs | | met |
-| flow_routing, flow_setup, flow_hold (stock sg13g2_stdcell flow, 5% derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.90 ns, 0.18 ns | slow and fast | met |
-| hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -67.5 dBc | tt | met |
-| rc_residual_stretch (stretch) | ±1.5 % | +0.45 to +1.24 % | every corner and seed | met |
+| flow_routing, flow_setup, flow_hold (stock sg13g2_stdcell flow, 5% derate) | 0, ≥ 0 ns, ≥ 0 ns | not measured in that run (the flow stopped under make's -j, since mended); the flow alone at a896374: 0, 4.90 ns, 0.18 ns | slow and fast | not measured |
+| hd3_stretch (stretch, after extraction) | ≤ -55 dBc | -72.8 dBc | tt | met |
+| rc_residual_stretch (stretch) | ±1.5 % | +0.56 to +1.34 % | every corner and seed | met |
 
 The tone's spectrum at tt from the same run is `doc/tone_spectrum.png`. The datasheet is
 `doc/datasheet.rst`; the calibration and the HD3 of the tone against the R·C error are in
 `doc/calibration.rst`, and the crossed corners in `doc/crossed.rst`. The model's long records
-(`make model-records`, `doc/model.rst`) put every one of 1000 calibrated draws at each corner within
+(`make model-records`, `doc/model.rst`, recorded with the old driver's parameters) put every one of 1000 calibrated draws at each corner within
 ±4 % (70 to 97 % within ±1.5 %) with HD3 of -54.0 dBc at worst; the sequencer is described in
 `doc/sequencer.rst` and `doc/flow.rst`.
 
