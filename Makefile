@@ -10,7 +10,7 @@ CODES := build/codes/tone_pwl.inc build/codes/tone_idle_pwl.inc \
 COSIM := build/cosim/qdac_seq_cosim.so
 LAYOUT := build/layout/qdac_array.gds build/layout/cbb_bank.gds build/layout/qdac_driver.gds
 
-.PHONY: all setup tone tone-mismatch test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio hd3-sweep model-params model-records crossed results profile clean
+.PHONY: all setup tone tone-mismatch test check cosim codes layout layout-png bb-join array-rc block-params tap-ratio tap-start hd3-sweep model-params model-records crossed results profile clean
 
 all: codes cosim layout
 
@@ -93,6 +93,10 @@ block-params: all
 tap-ratio: all
 	$(SIGNOFF) sim $(CONFIG) tapratio --corner tt --samples 0 --out build/tapratio > build/tapratio.log
 	cat build/tapratio/spec/tapratio/tt/command.log
+
+# TAP's time constant and its settling after the references step up from 0 V, at the slowest corner
+tap-start:
+	$(SIGNOFF) sim $(CONFIG) tap_start --corner ss_cold --samples 0 --out build/tap_start
 
 # HD3 and image against the trim's R*C error at tt, two trim steps either side
 hd3-sweep: all

@@ -126,6 +126,11 @@ tail, where the planted keeper fault reruns tone_idle at ff_hot alone after ever
 benches' time-outs allow for runs that share a core. An earlier split, three quarters of the cores
 for the whole block and the rest for the blocks, left those cores idle once the blocks had ended.
 
+signoff runs only the benches that a row uses. The design runs' benches (``blockparams``,
+``modelparams``, ``tapratio`` and ``tap_start``) have no row, so CI does not run them. ``tap_start``,
+a transient of the threshold tap alone, takes about 2 s of CPU at ss_cold, signoff's own work included
+(``make tap-start`` under ``time``).
+
 Budget
 ------
 

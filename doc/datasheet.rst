@@ -46,7 +46,9 @@ Pins
    * - RSTN
      - in
      - asynchronous reset of the driver, low active: every unit off (gp high, gn low), RSTI's and
-       STBI's retimed copies low; in the product it is the sequencer's rst_n
+       STBI's retimed copies low; in the product it is the sequencer's rst_n. It must stay low for
+       the time in the operating conditions after VREFH and VREFL come up; a search started sooner
+       fails: TAP is still low, so every trial keeps its bit and R·C lands far above the target
    * - D0 to D7, SGN
      - in
      - code and sign of the next sample, set up before the rising edge
@@ -117,6 +119,13 @@ Operating conditions
      - 5 kOhm rppd to 0.6 V with 200 fF
    * - R·C of the untrimmed core
      - within ±25% of nominal, which the 5-bit bank covers
+   * - RSTN (rst_n) low after VREFH and VREFL reach their levels
+     - at least 4 us (256 samples), so that TAP is within 1 mV, under a quarter of one trim step, of
+       its level when the search starts. TAP follows the references with the time constant of the
+       tap's two legs in parallel with its 18 pF decap: 0.60 us at ss_cold, the slowest of the three
+       corners, where TAP comes within 1 mV 3.86 us after the references arrive. Schematic of thr_tap
+       with its 20 fF wire, references stepped from 0 V in 10 ns through 10 Ohm each:
+       ``signoff sim signoff/colqdac.toml tap_start --corner ss_cold`` (``make tap-start``)
 
 The sign-off corners are tt (1.2 V, 27 °C, typical passives), ss_cold (ss, 1.08 V, -20 °C, rppd and
 cmim wcs) and ff_hot (ff, 1.32 V, 85 °C, bcs), with five fixed mismatch seeds at tt. Crossings of

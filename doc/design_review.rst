@@ -7,6 +7,7 @@ changed the plan. A second reading of the plan later added cases 9 and 10, and a
 the first cut ran on transistors, added cases 11 to 19. A third review of the built design (netlists,
 benches, extracted layouts, a clean-clone CI run and the repository as a new user meets it) added
 cases 20 to 31, and a fourth review of the changed plan for the whole drawn macro added 32 to 36.
+A run of the whole block from power-up added case 37.
 The last column names what in this project exercises the finding; a row, bench or test that is
 listed as pending in ``signoff/pending`` does not cover it yet, and a key of that list named there is
 the open item that will.
@@ -285,3 +286,9 @@ the open item that will.
        that catches it (the tap fault at the tap's own row).
      - row tap_level and its fault; the CPU of each bench in ``doc/cpu.rst``; ``ci_time`` in
        ``signoff/pending`` while over budget
+   * - 37
+     - rst_n released while TAP still charges after the references come up: every trial keeps its
+       bit and R·C lands far above the target.
+     - high
+     - A least wait before rst_n, in the datasheet.
+     - ``make tap-start`` (outside CI)

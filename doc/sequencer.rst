@@ -22,7 +22,9 @@ Ports
      - 64 MHz sample clock; every register changes on its falling edge
    * - rst_n
      - in
-     - synchronous reset, active low, launched on the rising edge
+     - synchronous reset, active low, launched on the rising edge. It must stay low for the time in
+       the datasheet's operating conditions after VREFH and VREFL come up; a search started sooner
+       fails: TAP is still low, so every trial keeps its bit and R·C lands far above the target
    * - cmp
      - in
      - the StrongARM's SR latch, high when BB was above TAP at the last strobe

@@ -102,6 +102,7 @@ Design runs that CI does not make, each a make target:
 | `make array-rc` | the array bench at tt on the array extracted with wire resistance (`rcx/qdac_array.toml`) beside capacitance only, recorded in `doc/array_rc.rst` |
 | `make block-params` | the `blockparams` bench at tt, recorded in `colqdac/block_params.toml` for the code generator |
 | `make tap-ratio` | the `tapratio` bench at tt, which prints the threshold tap's ratio |
+| `make tap-start` | the `tap_start` bench at ss_cold: TAP's time constant and the time it takes to within 1 mV of its level after the references step up from 0 V, the datasheet's least wait before RSTN rises |
 | `make hd3-sweep` | the tone at tt with the searched trim and two trim steps either side (`doc/calibration.rst`) |
 | `make crossed` | each block's shortest bench at the crossed corners (`doc/crossed.rst`) |
 | `make model-params` | the `modelparams` bench at tt, ss_cold and ff_hot, recorded in `colqdac/model_params/` for the model |
