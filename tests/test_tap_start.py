@@ -17,8 +17,8 @@ def run(tmp_path, rup=32.3e3, rlo=37.7e3, ctap=29e-12, tstop=10e-6, node="tap"):
     text = CASE.read_text()
     assert PARAMS in text
     text = text.replace(PARAMS, f".param rup={rup} rlo={rlo} ctap={ctap} tramp=10n tstop={tstop}")
-    if node != "tap":
-        text = re.sub(r"\btap\b(?=[ \n])", node, text.split(".control")[0]) + ".control" + text.split(".control")[1]
+    # the case's netlist lines name the node " tap "; nothing else in it does
+    text = text.replace(" tap ", f" {node} ")
     (tmp_path / "rc.sp").write_text(text)
     shutil.copy(ROOT / "benches" / "tap_start.ctl", tmp_path)
     done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
